@@ -1,0 +1,106 @@
+# ---------------------------------------------------------------------------
+# calib.py  calibration with the logic acting, then trip points
+# ---------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from tripbench import PERIOD, RELEASE, Session, TripBench, deck, environment
+from boltsense.measure import MeasurementError, crossings
+
+PROBES = {
+    "clk": "cal_clk", "outp": "outp", "rstn": "cal_rstn", "done": "cal_done", "park": "park",
+    **{f"t{bit}": f"t{bit}" for bit in range(6)},
+    "pa": "@m.xdut.xtrim.xpa.xm2.msky130_fd_pr__pfet_01v8[id]",
+    "pb": "@m.xdut.xtrim.xpb.xm2.msky130_fd_pr__pfet_01v8[id]",
+    "va": "xdut.xcore.va", "vb": "xdut.xcore.vb",
+}
+CYCLES = 104
+MATCH_VOLTS = 20e-6
+SPAN = 600e-9
+WIDE = 1200e-9
+
+
+def calibrate(env):
+    """Run the logic against the transistors; return the waves."""
+    with Session(f"{env['dir']}/calibration.log") as session:
+        session.load(deck("logic", env))
+        session.command("save " + " ".join(PROBES.values()))
+        session.command(f"tran 20p {RELEASE + CYCLES * PERIOD:.4e}")
+        return {name: session.vector(vector) for name, vector in (("time", "time"), *PROBES.items())}
+
+
+def votes_and_copy(wave, half, release):
+    """The eight votes before each bit's decision, and PA - PB at the first vote."""
+    edges = crossings(wave["time"], wave["clk"], half, "rise")
+    edges = edges[edges > release]
+    state = sum((wave[f"t{bit}"] > half).astype(int) << bit for bit in range(6)) + 64 * (wave["park"] > half)
+    changes = wave["time"][1:][np.diff(state) != 0]
+    changes = changes[changes > release + PERIOD]
+    if len(changes) < 6:
+        raise MeasurementError(f"the search made {len(changes)} steps, not 6")
+
+    tallies = []
+    for change in changes[:6]:
+        deciding = np.flatnonzero(edges < change)[-1]
+        sampled = edges[deciding - 7:deciding + 1] - 50e-12
+        tallies.append(int(np.sum(np.interp(sampled, wave["time"], wave["outp"]) > half)))
+
+    first_vote = edges[6]
+    copy = abs(np.interp(first_vote, wave["time"], wave["pa"])) - abs(np.interp(first_vote, wave["time"], wave["pb"]))
+    return tallies, copy
+
+
+def main():
+    env = environment()
+    half = float(env["vdd"]) / 2
+
+    # Calibration with the logic acting
+    wave = calibrate(env)
+    time = wave["time"]
+    release = crossings(time, wave["rstn"], half, "rise")
+    done = crossings(time, wave["done"], half, "rise")
+    if len(release) == 0 or len(done) == 0:
+        raise MeasurementError("reset was not released or DONE never rose")
+    release, done = release[0], done[0]
+    edges = crossings(time, wave["clk"], half, "rise")
+    done_cycles = int(np.sum((edges > release) & (edges <= done)))
+    code = int(sum((np.interp(done, time, wave[f"t{bit}"]) > half) << bit for bit in range(6)))
+    tallies, copy = votes_and_copy(wave, half, release)
+    parked_offset = float(wave["va"][0] - wave["vb"][0])
+
+    # Trip points with TRIM held
+    bench = TripBench(env, "trip.log")
+    try:
+        if abs(bench.offset_voltage(32, True) - parked_offset) > MATCH_VOLTS:
+            raise MeasurementError("the trip deck drew another mismatch sample than the calibration deck")
+        residual = bench.trip(code, SPAN)
+        end = 0 if code < 32 else 63
+        reference = code if code != end else 32
+        far = bench.trip(end, WIDE)
+        near = residual if reference == code else bench.trip(reference, SPAN)
+    finally:
+        bench.close()
+
+    # Offset before trim, from two codes: trip(c) = offset - (2c - 63) Iu
+    unit = (near - far) / (2 * (end - reference))
+    offset = near + (2 * reference - 63) * unit
+    headroom = -far if end == 63 else far
+
+    print(f"trim_code = {code}")
+    for bit, tally in zip(range(5, -1, -1), tallies):
+        print(f"votes_bit{bit} = {tally}")
+    print(f"copy_na = {copy * 1e9:.3f}")
+    print(f"done_cycles = {done_cycles}")
+    print(f"iu_na = {unit * 1e9:.3f}")
+    print(f"pretrim_na = {offset * 1e9:.2f}")
+    print(f"trim_headroom_na = {headroom * 1e9:.2f}")
+    print(f"residual_na = {abs(residual) * 1e9:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"calib: {error}")

@@ -1,0 +1,85 @@
+* ---------------------------------------------------------------------------
+* bs_bias.spice  bias rails NB, PBL and PB, all from IB
+* ---------------------------------------------------------------------------
+
+.subckt bs_bias VDD VSS IB NB PB PBL
+
+* NB
+XMNB    IB    IB   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, the sinks copy it
+* IB and NB are one net. This always-on device joins the two ports and carries no current.
+XMNT    IB    VDD  NB    VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ minimum length, low resistance
+
+* In the kit's models a string of n NB units carries less than IB/n: four lose 13 %, nineteen
+* 16 %. The counts below include that loss and the 150 nA that the source's 5 MOhm takes from IB.
+
+* PBL: three strings of four, 0.65 x IB
+XMLA1   PBL   NB   la1   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PBL ratio
+XMLA2   la1   NB   la2   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PBL ratio
+XMLA3   la2   NB   la3   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PBL ratio
+XMLA4   la3   NB   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PBL ratio
+
+XMLB1   PBL   NB   lb1   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PBL ratio
+XMLB2   lb1   NB   lb2   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PBL ratio
+XMLB3   lb2   NB   lb3   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PBL ratio
+XMLB4   lb3   NB   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PBL ratio
+
+XMLC1   PBL   NB   lc1   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PBL ratio
+XMLC2   lc1   NB   lc2   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PBL ratio
+XMLC3   lc2   NB   lc3   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PBL ratio
+XMLC4   lc3   NB   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PBL ratio
+
+XMPL    PBL   PBL  VDD   VDD  sky130_fd_pr__pfet_01v8  w=5 l=4    ad=1.45  as=1.45  pd=10.58 ps=10.58 $ copy of the Wilson bleed
+
+* PB: a string of nineteen into 30 unit copies, IB / 680
+XMU1    PB    NB   u1    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU2    u1    NB   u2    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU3    u2    NB   u3    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU4    u3    NB   u4    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU5    u4    NB   u5    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU6    u5    NB   u6    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU7    u6    NB   u7    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU8    u7    NB   u8    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU9    u8    NB   u9    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU10   u9    NB   u10   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU11   u10   NB   u11   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU12   u11   NB   u12   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU13   u12   NB   u13   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU14   u13   NB   u14   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU15   u14   NB   u15   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU16   u15   NB   u16   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU17   u16   NB   u17   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU18   u17   NB   u18   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU19   u18   NB   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+
+XMP1    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP2    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP3    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP4    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP5    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP6    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP7    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP8    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP9    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP10   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP11   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP12   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP13   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP14   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP15   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP16   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP17   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP18   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP19   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP20   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP21   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP22   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP23   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP24   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP25   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP26   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP27   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP28   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP29   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP30   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+
+.ends bs_bias

@@ -1,0 +1,66 @@
+* ---------------------------------------------------------------------------
+* bs_latch.spice  StrongARM latch with NAND SR stage
+* ---------------------------------------------------------------------------
+* QP is high after a rising CLK edge when INP was above INN. The SR stage
+* holds the decision while the StrongARM resets, so QP and QN are always
+* complementary. XN and XP drive the SR stage through two inverters each:
+* the NAND's gate load depends on the held state, and on XN and XP directly
+* it made the latch repeat its last decision against 30 mV.
+
+.subckt bs_latch VDD VSS INP INN CLK QP QN
+
+* Clock inverters
+XCI1N CKB   CLK   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XCI1P CKB   CLK   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94
+XCI2N CK    CKB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62  ps=5.62   $ fan-out 3: drives tail and four resets
+XCI2P CK    CKB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
+
+* StrongARM
+XMT   S     CK    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ tail
+XM1   P     INP   S     VSS   sky130_fd_pr__nfet_01v8_lvt w=3    l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 0.9 um2: pair sigma about 8 mV, 45 nA at the input
+XM2   Q     INN   S     VSS   sky130_fd_pr__nfet_01v8_lvt w=3    l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
+XM3   XN    XP    P     VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XM4   XP    XN    Q     VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XM5   XN    XP    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XM6   XP    XN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XR1   XN    CK    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ resets, minimum that precharges in 1 ns
+XR2   XP    CK    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XR3   P     CK    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XR4   Q     CK    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* Isolating inverters
+XBN1N XNB   XN    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum: equal load on XN and XP
+XBN1P XNB   XN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XBN2N SN    XNB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ drives the NAND pair
+XBN2P SN    XNB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94
+XBP1N XPB   XP    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XBP1P XPB   XP    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XBP2N SP    XPB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XBP2P SP    XPB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94
+
+* NAND SR stage
+XSP1  QP    SN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSP2  QP    QN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSN1  QP    SN    SA    VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSN2  SA    QN    VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSP3  QN    SP    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSP4  QN    QP    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSN3  QN    SP    SB    VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSN4  SB    QP    VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* Estimated wire loads
+CWK   CK    VSS   3f
+CWB   CKB   VSS   1f
+CWS   S     VSS   1f
+CWP   P     VSS   1f
+CWQ   Q     VSS   1f
+CWXP  XP    VSS   2f
+CWXN  XN    VSS   2f
+CWNB  XNB   VSS   0.5f
+CWPB  XPB   VSS   0.5f
+CWSN  SN    VSS   1f
+CWSP  SP    VSS   1f
+CWSA  SA    VSS   0.5f
+CWSB  SB    VSS   0.5f
+
+.ends bs_latch

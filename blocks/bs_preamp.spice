@@ -1,0 +1,26 @@
+* ---------------------------------------------------------------------------
+* bs_preamp.spice  low-gain NMOS preamplifier between Wilson and latch
+* ---------------------------------------------------------------------------
+* OUTP - OUTN follows INP - INN with a gain near 4. The loads are PMOS in
+* triode, gates at VSS, so the outputs sit about 0.2 V below VDD and the
+* input pair stays saturated with VA and VB near 1.4 V.
+
+.subckt bs_preamp VDD VSS INP INN OUTP OUTN NB
+
+* Input pair
+XMIP  OUTN  INP   S     VSS   sky130_fd_pr__nfet_01v8_lvt w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 8 um2: pair sigma 2.7 mV, 60 nA at the input
+XMIN  OUTP  INN   S     VSS   sky130_fd_pr__nfet_01v8_lvt w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* Loads
+XMLP  OUTP  VSS   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=1.2 ad=0.29  as=0.29  pd=2.58   ps=2.58    $ about 25 kOhm at 9 uA: gain near 4
+XMLN  OUTN  VSS   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=1.2 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* Tail, three bias units
+XMT1  S     NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 6 uA each, 18 uA in all
+XMT2  S     NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMT3  S     NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* Estimated wire loads
+CWS   S     VSS   3f
+
+.ends bs_preamp

@@ -1,0 +1,42 @@
+* ---------------------------------------------------------------------------
+* bs_wilson.spice  modified Wilson current-to-voltage stage
+* ---------------------------------------------------------------------------
+* IN sinks the input current, OUT is the load node (VA or VB).
+* NB is added beside the architecture's ports, because the level shifter and
+* the clamp need NMOS sinks.
+
+.subckt bs_wilson VDD VSS IN OUT PBL NB
+
+* Wilson mirror
+XM1   IN    X     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20   l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58   $ 80 um2: pair sigma about 75 nA at gm/Id 15
+XM2   X     X     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20   l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58   $ matched to XM1
+XM3   OUT   IN    X     X     sky130_fd_pr__nfet_01v8_lvt w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ body at source: keeps IN within two Vgs
+
+* Compensation: the IN pole must dominate X's in both PARK states
+XCC   VSS   IN    VSS   VSS   sky130_fd_pr__nfet_01v8     w=8    l=8   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 0.5 pF gate: 60 deg without the pin's 0.2 pF
+
+* Load: PMOS diode, level-shifted
+XML   OUT   G     VDD   VDD   sky130_fd_pr__pfet_01v8     w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 2.2 uA at gm/Id 10: 45 kOhm, load pair sigma 46 nA
+XMF   VDD   OUT   G     VSS   sky130_fd_pr__nfet_01v8     w=2    l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ one Vgs of shift lifts OUT clear of X at ss, 1.62 V
+XMFS  G     NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 6 uA: gate pole well above the load loop's crossover
+
+* Bleed
+XMB   OUT   PBL   VDD   VDD   sky130_fd_pr__pfet_01v8     w=5    l=4   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ 3.8 uA, 0.63 of the branch; 20 um2 for 35 nA
+
+* Clamp: replica of the load at 0.3 uA, and a pair that sinks from OUT above it
+XMLR  DR    GR    VDD   VDD   sky130_fd_pr__pfet_01v8     w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ same as XML
+XMFR  VDD   DR    GR    VSS   sky130_fd_pr__nfet_01v8     w=2    l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ same as XMF
+XMFRS GR    NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ same as XMFS
+XMRS  DR    NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=8   ad=0.122 as=0.122 pd=1.42   ps=1.42    $ about 0.3 uA sets the clamp level
+XMC1  OUT   OUT   T     VSS   sky130_fd_pr__nfet_01v8     w=2    l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ takes the tail once OUT passes DR
+XMC2  VDD   DR    T     VSS   sky130_fd_pr__nfet_01v8     w=2    l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58
+XCDR  VSS   DR    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 0.13 pF holds DR against kicks through XMC2
+XMCT  T     NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 6 uA exceeds the bleed
+
+* Estimated wire loads
+CWX   X     VSS   5f
+CWG   G     VSS   3f
+CWT   T     VSS   2f
+CWR   DR    VSS   2f
+
+.ends bs_wilson

@@ -7,24 +7,30 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
-.PHONY: all demo test pytest signoff sweeps datasheet clean
+.PHONY: all setup demo test pytest signoff sweeps clean
 
 all: cosim
 
 include rtl/cosim.mk
 
 # ---------------------------------------------------------------------------
+# Python packages that the project imports
+# ---------------------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+# ---------------------------------------------------------------------------
 # Demo: the whole circuit at typical
 # ---------------------------------------------------------------------------
-demo: cosim
+demo: setup cosim
 	$(SIGNOFF) sim signoff/boltsense.toml system --corner tt
 
 # ---------------------------------------------------------------------------
 # Test: unit tests, then sign-off of every configuration
 # ---------------------------------------------------------------------------
-test: cosim pytest signoff
+test: setup cosim pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN passes here because

@@ -38,6 +38,11 @@ def votes_and_copy(wave, half, release):
     state = sum((wave[f"t{bit}"] > half).astype(int) << bit for bit in range(6)) + 64 * (wave["park"] > half)
     changes = wave["time"][1:][np.diff(state) != 0]
     changes = changes[changes > release + PERIOD]
+
+    # The T buffers switch a few ps apart, so one step of the search shows as
+    # several changes of the state
+    if len(changes):
+        changes = changes[np.insert(np.diff(changes) > PERIOD / 2, 0, True)]
     if len(changes) < 6:
         raise MeasurementError(f"the search made {len(changes)} steps, not 6")
 

@@ -131,10 +131,12 @@ class TripBench:
         return float(self.session.vector("xdut.xcore.va")[0] - self.session.vector("xdut.xcore.vb")[0])
 
     def decide(self, code, difference):
-        """OUTP after the second clock edge, both decided on a settled input."""
+        """OUTP after the third clock edge, all decided on a settled input."""
+        # The first edges after the operating point still carry the latch's
+        # start-up state, and a 50 ps step moved the trip point by 60 nA
         self.set(code, False, difference)
-        self.session.command(f"tran 50p {2.4 * PERIOD:.4e}")
-        outp = self.session.value("outp", 2.35 * PERIOD)
+        self.session.command(f"tran 20p {3.4 * PERIOD:.4e}")
+        outp = self.session.value("outp", 3.35 * PERIOD)
         self.session.command("destroy all")
         return outp > self.vdd / 2
 

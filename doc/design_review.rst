@@ -1,0 +1,120 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  findings against the plan, fixes and their cover
+.. ---------------------------------------------------------------------------
+
+=========================
+bolt-sense: design review
+=========================
+
+1. Findings
+===========
+
+The plan was reviewed before design work, and again later by reading the plan
+and the specification. The table lists each finding with the case that shows
+it, its severity, the fix, and the test or run that covers it. A cover marked
+"later" is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The copy pair's gate (about 70 pF, 6 uA) needs microseconds to settle.
+       Switched on with PARK after reset release, the search runs on the DAC
+       current alone and ends at a rail.
+     - high
+     - PARK is asserted while RST_N is low, so the copy settles during reset.
+       Every bench starts from the operating point with RST_N low.
+     - ``calib`` prints the copy error at the first vote (``copy_na``). The
+       run from an unbiased copy that sets the minimum reset width: later.
+   * - DR2
+     - With four votes or fewer keeping a bit the search truncates, and the
+       residual reaches a whole step, 17.2 nA, before mismatch.
+     - high
+     - A half-step unit goes to AREF while PARK is high and to the dump after.
+     - ``calib`` row residual_offset. The logic testbench with offsets at n
+       steps plus 1, 9 and 17 nA: later.
+   * - DR3
+     - The input time constant is 3 to 20 ns, and below the bleed current the
+       load turns off and VA rises to VDD, so decisions judged from the
+       second edge of a 4-cycle level are wrong.
+     - high
+     - Clamp on VA and VB, levels held 24 cycles with the last 8 judged, in
+       the orders 0 to +0.1, 12 to -0.1, +3 to -0.1 and -3 to +0.1 uA.
+     - ``system`` at every corner, printing settle and recovery cycles.
+   * - DR4
+     - The Wilson loop gives 46 to 54 deg with the pin's 0.2 pF and about
+       32 deg without it, and AIN reaches 1.2 to 1.4 V at ss_cold.
+     - high
+     - 75 nA of offset a stage, compensation inside ``bs_wilson`` (0.5 pF
+       MOS capacitor on IN), M3's body at its source.
+     - ``stability`` (worse PARK state) and its operating-point lines.
+   * - DR5
+     - The SR stage holds OUTP, so OUTP moves on the first edge after the
+       input crosses zero, where the difference is anything from 0 to 0.1 uA.
+     - high
+     - The delay bench stops CLK while the input reverses and settles, and
+       prints the settled difference beside the delay.
+     - ``delay`` (``overdrive_na``); the ``measure.py`` tests.
+   * - DR6
+     - PA and PB keep sourcing after PARK falls, and the IREF pin jumps about
+       0.6 V when it moves from a one-Vgs copy input to the Wilson input.
+     - medium
+     - PARK falling steers PA and PB to the dump and turns the copy off. The
+       dump and the copy input replicate the Wilson input.
+     - ``system``: the first level is judged from DONE, through PARK falling.
+   * - DR7
+     - Three settling cycles a bit leave 17 to 50 nA of the bit-4 step
+       unsettled at the deciding vote.
+     - medium
+     - Settling follows the bit's weight: 2, 10, 8, 6, 5 and 4 cycles for
+       bits 5 to 0.
+     - ``calib`` vote tallies. The case with an offset 15 to 30 nA past the
+       bit-4 threshold: later.
+   * - DR8
+     - The CI budget left out trim, delay, model, noise, stability and the
+       fault reruns.
+     - medium
+     - Budget re-tallied, bisection steps from their own operating points,
+       long sweeps as make targets.
+     - Bench times recorded in the datasheet from the first whole run.
+   * - DR9
+     - ``pfet_01v8`` needs 1.0 to 1.1 V of gate drive at long lengths. A plain
+       diode load leaves the Wilson output below X at ss, 1.62 V, -20 C.
+     - high
+     - The diode load's gate is driven one NMOS Vgs below OUT by a follower.
+     - ``stability`` operating-point lines, ``system`` at ss_cold.
+   * - DR10
+     - DONE rises while the input still recovers from parking, and a bench
+       that judges only the last 8 decisions of a level misses it.
+     - high
+     - DONE rises 10 cycles after PARK falls, and the system bench holds its
+       first level static through calibration and judges every decision
+       from DONE to the end of that level.
+     - ``system`` (the first level).
+   * - DR11
+     - A delay bench that times an isolated first edge gives the same figure
+       at 250 and 500 MHz, and hides a slow reset of the latch.
+     - medium
+     - CLK stops high after an opposite decision, then falls for exactly half
+       a period before the timed edge.
+     - ``delay`` at 250 and 500 MHz.
+   * - DR12
+     - The search's settling lag and the copy error take the residual past
+       25 nA on some samples.
+     - high
+     - Two more settling cycles for bits 4 to 0, TRIM held at 100000 during
+       reset. A larger copy pair is open.
+     - ``calib`` row residual_offset, 8 samples at each corner.
+   * - DR13
+     - A recalibration with a short reset starts the search on a copy mirror
+       whose gate has not settled, because no run shows the copy's turn-on.
+     - high
+     - The datasheet is to give the minimum reset width from a run that goes
+       from normal operation into reset with CLK stopped.
+     - Later (``copy_turn_on`` in ``signoff/pending``).

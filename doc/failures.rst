@@ -1,0 +1,99 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst  design failures met on the way, with cause and fix
+.. ---------------------------------------------------------------------------
+
+=====================
+bolt-sense: failures
+=====================
+
+Each failure below was seen in a simulation of this project at the typical
+corner unless another corner is named. The fix is in the files named.
+
+1. Headroom of the plain diode load
+===================================
+
+A device operating point at ss, 1.62 V and -20 C gave 1.11 V of source-gate
+voltage for a ``pfet_01v8`` diode at 2.2 uA and 0.57 V of gate-source voltage
+for the ``nfet_01v8_lvt`` mirror at 6 uA. With the diode load straight on the
+drain of M3, the Wilson output would sit at 0.51 V, below X, and M3 would leave
+saturation. The kit's PMOS threshold of 1.0 to 1.1 V at long lengths is the
+cause. The load is now level-shifted: an NMOS follower (``XMF``) drives the
+load's gate one Vgs below OUT, so OUT sits about 1.4 V at tt
+(``blocks/bs_wilson.spice``).
+
+2. Preamplifier input pair in triode
+====================================
+
+With NMOS diode loads the preamplifier's outputs sat at 0.77 V while its
+inputs sat at 1.36 V, so the input pair was in triode and the gain was about
+1. The loads are now PMOS devices in triode with their gates at VSS, which put
+the outputs 0.2 V below VDD and give a gain of 4.6 (``blocks/bs_preamp.spice``).
+
+3. Calibration started with the copy mirror off
+===============================================
+
+The Verilated logic's outputs reach their bridges 300 ps after time zero, so
+the operating point saw PARK low and the copy mirror off. Its large gate then
+charged for microseconds during the search, which ended on code 60 with 25
+wrong decisions afterwards. The system and calibration benches now hold PARK
+and T5 high for the first nanosecond through kit OR gates, which is the state
+after a long reset (``benches/system.sp``, ``benches/tripbench.py``).
+
+4. Latch repeating its last decision
+====================================
+
+The StrongARM latch decided the same way for inputs of -30 mV and +30 mV at
+the latch. The NAND SR stage loaded XN and XP with gate capacitance that
+depends on the held state: the NMOS whose source was grounded by the held
+state had an inverted channel, the other did not. Two inverters on each side
+now isolate XN and XP from the NAND stage (``blocks/bs_latch.spice``).
+
+5. Wilson loop phase margin
+===========================
+
+The stability bench gave 54.9 deg with the pin on AIN and 40.5 deg in PARK,
+where the pin's 0.2 pF is not on AIN. A 0.5 pF MOS capacitor on IN moved the
+loop's crossover to about 10 MHz and the margins to 73.2 and 70.1 deg
+(``blocks/bs_wilson.spice``).
+
+6. Limit cycle through the clamp's replica
+==========================================
+
+Under clocking, VA and VB swung by 0.25 V peak to peak at about 40 MHz, and the
+decisions at a 100 nA overdrive came out wrong. A single 2 fC kick into VA with
+the clock stopped gave the same sustained swing. The clamp's replica node DR
+has only 0.3 uA of bias and was kicked through the gate of XMC2, which moved
+the clamp level and closed a slow loop. A 0.13 pF MOS capacitor on DR holds it,
+and the kick now decays within 20 ns (``blocks/bs_wilson.spice``).
+
+7. Trim bench reading one code
+==============================
+
+The trim bench gave the same trip point at codes 0 and 32. ngspice's
+``alterparam`` takes one parameter a command and ignored the others, so only
+bit 0 followed the code. Each bit now has its own command
+(``benches/tripbench.py``).
+
+8. Logic model not loaded in command benches
+============================================
+
+``$ROOT`` in the d_cosim model line is replaced by signoff in decks only. In a
+command bench's own deck the library was not found, ngspice printed a message
+and ran on with every logic output at 0, and DONE never rose. The bench now
+writes the path itself, and the ngspice session treats "failed to load" as an
+error (``benches/tripbench.py``, ``boltsense/session.py``).
+
+9. Residual offset read from an unconverged latch
+=================================================
+
+The calibration bench gave residuals of 41 and 50 nA on two of eight samples
+at tt, beyond what the copy error and the half-step allow, with every vote of
+the search unanimous. The trip bench simulated each decision with a 50 ps
+step from the operating point, and the calibration with a 20 ps step. On
+sample 5 at code 18 the bisected trip point was -49.5 nA at 50 ps, 40.1 nA at
+20 ps, 4.4 nA at 10 ps and 10.3 nA at 2 ps: the StrongARM's decision near its
+trip point followed the time step, and the first two edges after the
+operating point still carried the latch's start-up state. All simulations now
+run at reltol 1e-4, where a 20 ps step lands at 12.6 nA, and the trip bench
+judges the third edge (``signoff/boltsense.toml``, ``benches/tripbench.py``).
+The eight samples at tt then gave residuals of 2.1 to 18.5 nA.

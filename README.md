@@ -1,0 +1,79 @@
+# bolt-sense
+
+bolt-sense is a clocked differential current comparator for the current-mode
+flash slices of a wearable ultrasound receiver, on SKY130 at 1.62 to 1.98 V and
+-20 to 85 C, clocked at 250 MHz. It compares the current IIN with IREF (both
+about 6 uA) on the rising edge of CLK and holds the decision on OUTP and OUTN
+for the whole cycle. Its offset is trimmed at power-up by a successive
+approximation over a 6-bit current DAC, with both inputs fed from one copy
+mirror while the search runs.
+
+Each input current is sunk by a modified Wilson stage: an NMOS (lvt) Wilson
+mirror whose output branch is fed by a level-shifted PMOS diode load in
+parallel with a constant PMOS bleed of 0.63 of the branch current. The load
+carries only the remaining 2.2 uA, so the transimpedance rises about 2.7 times
+over a plain diode load. A clamp keeps about 0.5 uA in the load when the input
+falls below the bleed, so the stage recovers from IIN = 0 within a few cycles.
+
+## 1. Block diagram
+
+The analog part is the SPICE subcircuit `boltsense`; the calibration logic
+`bs_cal` is SystemVerilog mapped to `sky130_fd_sc_hd`.
+
+```
+            IB --> bs_bias --> NB, PB, PBL
+
+   IIN --+  bs_trim                        bs_core
+         +- park steer -> AIN  -> bs_wilson A -- VA --+
+   IREF -+  copy PA, PB                               +-> bs_preamp -> bs_latch -- QP, QN --> bs_buffer --> OUTP, OUTN
+         +- park steer -> AREF -> bs_wilson B -- VB --+             (StrongARM,
+         +- 6-bit steering DAC into AIN or AREF                      NAND SR)
+              ^ T[5:0], PARK                                     ^ CLK
+              +------------- bs_cal (SAR, majority of 8) <-- OUTP, CLK, RST_N --> DONE, TRIM[5:0]
+```
+
+## 2. Results
+
+The table below gives each row of the specification with its limit and the
+worst figure over the corners that the row names. Every figure comes from the
+schematic (first-cut transistors with estimated wire loads; nothing is drawn
+yet), from the run `RUN` described in the datasheet, section 5. A row marked
+pending stands in `signoff/pending` with its reason.
+
+RESULTS
+
+## 3. Use
+
+Two commands do all set-up on a fresh Debian or Ubuntu machine with the tools
+below on the path:
+
+```sh
+make demo    # the whole circuit at tt: calibration, then decisions
+make test    # unit tests, then sign-off of every configuration
+```
+
+`make demo` builds the logic from source, runs the system testbench at the
+typical corner and prints the trim code, the number of cycles to DONE, the
+wrong and judged decisions and the power. `make test` runs pytest and then
+`signoff run` on each configuration in `signoff/`, and prints the open
+items of `signoff/pending`.
+
+The project needs ngspice 45 with its `vlnggen` script, Verilator, Python 3
+with numpy and pytest, the SKY130 kit under `$PDK_ROOT` and the `signoff`
+tool. `signoff` judges every row of the specification. Only a last line of
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
+is listed in `signoff/pending`, so the design is not signed off yet.
+
+## 4. Files
+
+The project is laid out as follows.
+
+| Folder | Contents |
+|---|---|
+| `blocks/` | one SPICE subcircuit a file, sizes explained beside each device |
+| `rtl/` | `bs_cal.sv` and its d_cosim wrapper, built by `rtl/cosim.mk` |
+| `benches/` | ngspice decks and bench scripts |
+| `boltsense/` | measurements (`measure.py`) and the libngspice session |
+| `signoff/` | sign-off configuration, locked limits, `pending` |
+| `tests/` | pytest tests of the measurements |
+| `doc/` | datasheet, design review, failures |

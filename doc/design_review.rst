@@ -30,8 +30,9 @@ it, its severity, the fix, and the test or run that covers it. A cover marked
      - high
      - PARK is asserted while RST_N is low, so the copy settles during reset.
        Every bench starts from the operating point with RST_N low.
-     - ``calib`` prints the copy error at the first vote (``copy_na``). The
-       run from an unbiased copy that sets the minimum reset width: later.
+     - ``calib`` prints the copy error at the first vote (``copy_na``).
+       ``copy_turnon`` times the copy's settling from normal operation at
+       every corner (project row copy_turn_on).
    * - DR2
      - With four votes or fewer keeping a bit the search truncates, and the
        residual reaches a whole step, 17.2 nA, before mismatch.
@@ -108,13 +109,18 @@ it, its severity, the fix, and the test or run that covers it. A cover marked
      - The search's settling lag and the copy error take the residual past
        25 nA on some samples.
      - high
-     - Two more settling cycles for bits 4 to 0, TRIM held at 100000 during
-       reset. A larger copy pair is open.
-     - ``calib`` row residual_offset, 8 samples at each corner.
+     - Two more settling cycles for bits 4 to 0 (2, 10, 8, 6, 5 and 4 for
+       bits 5 to 0, 97 cycles to DONE), TRIM held at 100000 during reset.
+       The copy pair keeps 4000 um2 a device, because the residual now
+       meets its limit at every corner.
+     - ``calib`` row residual_offset, 8 samples at each corner: 18.5 nA at
+       worst on the schematic.
    * - DR13
      - A recalibration with a short reset starts the search on a copy mirror
        whose gate has not settled, because no run shows the copy's turn-on.
      - high
-     - The datasheet is to give the minimum reset width from a run that goes
-       from normal operation into reset with CLK stopped.
-     - Later (``copy_turn_on`` in ``signoff/pending``).
+     - ``copy_turnon`` goes from normal operation into reset with CLK
+       stopped and prints the copy's settling time. It is 9.3 to 10.7 us
+       over the corners, and the datasheet gives a minimum reset width of
+       20 us.
+     - Project row copy_turn_on (at most 20 us) at every corner.

@@ -37,10 +37,33 @@ The analog part is the SPICE subcircuit `boltsense`; the calibration logic
 The table below gives each row of the specification with its limit and the
 worst figure over the corners that the row names. Every figure comes from the
 schematic (first-cut transistors with estimated wire loads; nothing is drawn
-yet), from the run `RUN` described in the datasheet, section 5. A row marked
-pending stands in `signoff/pending` with its reason.
+yet), from one whole `signoff run signoff/boltsense.toml -j 8` of commit
+da59881, whose verdict was SIGNOFF OPEN. A row marked pending stands in
+`signoff/pending` with its reason. The core is not drawn yet, so the delay rows
+are met on the schematic only and the specification asks for the extracted
+core.
 
-RESULTS
+| Row | Limit | Worst | Corner | Status | From |
+|---|---|---|---|---|---|
+| function_tt: wrong decisions after DONE, tt | 0 | 0 of 108 | tt | met | schematic |
+| function: wrong decisions after DONE | 0 | 0 of 108 | all four | met | schematic |
+| code_frozen: trim code changes after DONE | 0 | 0 | all four | met | schematic |
+| power: after calibration, 250 MHz | 0.6 mW | 0.2035 mW | tt | met | schematic |
+| delay: 0.1 uA overdrive, 250 MHz | 1.8 ns | 0.734 ns | ss_hot | met, core not yet extracted | schematic |
+| delay_500 (stretch): 500 MHz | 0.9 ns | 0.520 ns | tt | met, core not yet extracted | schematic |
+| residual_offset: after calibration, 8 samples a corner | 25 nA | 18.46 nA | tt, sample 2 | met | schematic |
+| pretrim_offset (reported) | none | -434.6 to 338.6 nA | all four | reported | schematic |
+| pretrim_in_range: headroom on the offset's side | 0 nA | 146.8 nA | ff_cold, sample 5 | met | schematic |
+| cal_cycles: reset release to DONE | 100 | 97 | all four | met | schematic |
+| trim_range: smaller direction | 500 nA | 525.1 nA | ss_hot | met | schematic |
+| noise: 1 kHz to 1 GHz, estimate from .noise | 80 nA | 29.5 nA | tt | met | schematic |
+| noise_40 (stretch) | 40 nA | 29.5 nA | tt | met | schematic |
+| wilson_stability: worse PARK state | 60 deg | 69.3 deg | ff_cold | met | schematic |
+| model_delay: model against extracted core | 20 % | none | | pending, no model yet | |
+| logic_bench: self-checking bench of bs_cal | 0 | none | | pending, not written yet | |
+| logic_reset: unknowns after reset, Icarus | 0 | none | | pending, not written yet | |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | none | | pending, flow not run yet | |
+| copy_turn_on (project row): copy settling after PARK rises | 20 us | 10.68 us | ss_hot | met | schematic |
 
 ## 3. Use
 

@@ -59,11 +59,14 @@ def main():
     if final < LEAST_ON:
         raise MeasurementError(f"the copy carries {final * 1e6:.3f} uA at the end: it did not turn on")
 
-    copy_settle = settling("the copy current", time, current, SHARE * final, start)
+    current_settle = settling("the copy current", time, current, SHARE * final, start)
     error_settle = settling("PA - PB", time, error, ERROR_BAND, start)
 
-    print(f"copy_settle_us = {copy_settle * 1e6:.3f}")
+    # The search needs both: the level for the Wilson operating point, and
+    # PA - PB, which only a mismatch sample makes other than zero
+    print(f"current_settle_us = {current_settle * 1e6:.3f}")
     print(f"copy_error_settle_us = {error_settle * 1e6:.3f}")
+    print(f"copy_settle_us = {max(current_settle, error_settle) * 1e6:.3f}")
     print(f"copy_final_ua = {final * 1e6:.4f}")
     print(f"copy_error_final_na = {error[-1] * 1e9:.3f}")
 

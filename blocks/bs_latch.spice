@@ -10,7 +10,7 @@
 .subckt bs_latch VDD VSS INP INN CLK QP QN
 
 * Clock inverters
-XCI1N CKB   CLK   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XCI1N CKB   CLK   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ light load on CLK, drives XCI2 at fan-out 3
 XCI1P CKB   CLK   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94
 XCI2N CK    CKB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62  ps=5.62   $ fan-out 3: drives tail and four resets
 XCI2P CK    CKB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
@@ -19,9 +19,9 @@ XCI2P CK    CKB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=5.04 l=0.15 ad=1.462
 XMT   S     CK    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ tail
 XM1   P     INP   S     VSS   sky130_fd_pr__nfet_01v8_lvt w=3    l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 0.9 um2: pair sigma about 8 mV, 45 nA at the input
 XM2   Q     INN   S     VSS   sky130_fd_pr__nfet_01v8_lvt w=3    l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XM3   XN    XP    P     VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XM3   XN    XP    P     VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ cross-coupled pair kept small, so XN and XP stay light
 XM4   XP    XN    Q     VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XM5   XN    XP    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XM5   XN    XP    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ same width as XM3: the pull-up only restores the high side
 XM6   XP    XN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XR1   XN    CK    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ resets, minimum that precharges in 1 ns
 XR2   XP    CK    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -39,9 +39,9 @@ XBP2N SP    XPB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244
 XBP2P SP    XPB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94
 
 * NAND SR stage
-XSP1  QP    SN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSP1  QP    SN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1 um: QP drives only the other NAND and one buffer inverter
 XSP2  QP    QN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XSN1  QP    SN    SA    VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSN1  QP    SN    SA    VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ stacked pair as wide as the pull-ups: the delay row covers the SR stage
 XSN2  SA    QN    VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XSP3  QN    SP    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XSP4  QN    QP    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58

@@ -64,8 +64,9 @@ PARK is asserted as soon as RST_N falls. IIN is then steered to a dump and
 IREF to the input of a copy mirror, whose two matched outputs feed both
 Wilson stages, and TRIM is held at 100000. The copy mirror's gate must settle
 before the search starts, so RST_N must stay low for at least 20 us. The
-copy current settles to 1 % within 9.3 to 10.7 us after PARK rises (run
-``copy_turnon``, all four corners, schematic).
+copy current settles to 1 %, and PA - PB to 1 nA, within 9.2 to 10.8 us after
+PARK rises (testbench ``copy_turnon``, eight mismatch samples at each of the
+four corners, schematic).
 
 After the synchronised release of RST_N the search runs from code 100000. A
 bit settles for 2, 10, 8, 6, 5 and 4 cycles (bits 5 to 0), then eight
@@ -77,11 +78,11 @@ cycles after the release of RST_N. A new reset takes DONE low first.
 -------------
 
 OUTP and OUTN are valid only while DONE is asserted. The NAND SR stage holds
-each decision for the whole cycle, so OUTP and OUTN are always complementary.
-The input node of each Wilson stage settles with a time constant of about
-12 ns. After a step between small differences the decisions are correct
-within the settling cycles of the table in section 4, and after an overload
-(IIN = 0 or 12 uA, or a 3 uA difference) within the recovery cycles.
+each decision for the whole cycle. The input nodes of the Wilson stages settle
+slowly against the clock, so a decision is correct only some cycles after an
+input step. After a step from a difference of 3 uA or less the decisions are
+correct within the settling cycles of the table in section 4, and after an
+overload (IIN = 0 or 12 uA) within the recovery cycles.
 
 4. Characteristics
 ==================
@@ -97,7 +98,7 @@ the specification (tt: 1.8 V, 27 C; ss_hot: 1.62 V, 85 C; ss_cold: 1.62 V,
 Quantity                                            tt         ss_hot     ss_cold    ff_cold
 ==================================================  =========  =========  =========  =========
 Trim code after calibration, no mismatch            31         32         32         31
-Settling after a step between small levels, cycles  9          10         9          7
+Settling after a step of 3 uA or less, cycles       9          10         9          7
 Recovery after an overload, cycles                  12         14         12         10
 Power after calibration, mW                         0.2035     0.1753     0.1707     0.2332
 Clock-to-output delay, 0.1 uA, 250 MHz, ns          0.518      0.734      0.718      0.387
@@ -108,30 +109,35 @@ Wilson loop phase margin, PARK high, deg            70.1       71.5       71.6  
 V(AIN), PARK low, V                                 1.030      1.014      1.126      1.040
 Drain headroom of PA, V                             0.524      0.339      0.275      0.711
 Drain headroom of the DAC units, V                  0.706      0.535      0.436      0.882
-Copy settling after PARK rises, us                  10.02      10.68      9.61       9.29
+Copy settling after PARK rises, worst sample, us    10.14      10.80      9.75       9.42
 Input-referred noise, nA rms (estimate)             29.5       26.2       not run    not run
 ==================================================  =========  =========  =========  =========
 
 The drain headroom of PA at ss_cold is 0.28 V, below the 0.4 V that the
-architecture's budget gives it. The copy error stays within 10.4 nA at every
-corner, and the residual offset meets its limit there, but the margin is
-small. The settling and recovery figures count the cycles after a level step
-up to the last wrong decision. The system testbench holds each level for 24
+architecture's budget gives it. The residual offset at ss_cold is still within
+17.9 nA on all eight samples. The settling and recovery figures count the
+cycles after a level step up to the last wrong decision. The system testbench holds each level for 24
 cycles and judges only its last eight.
 
 Over eight mismatch samples a corner, the offset before trim spans -434.6 to
 338.6 nA, the residual after calibration 0.9 to 18.5 nA, and the copy error
-(PA - PB at the first vote) -10.3 to 9.8 nA.
+(PA - PB at the first vote) -11.4 to 10.8 nA.
 
 5. Verification runs
 ====================
 
-All figures above and in the README come from one whole run of
-``signoff run signoff/boltsense.toml -j 8`` on 8 cores, of commit da59881.
-Its verdict was SIGNOFF OPEN with six failing rows, all listed in
-``signoff/pending``. The run took 17.7 min of wall time and 135 CPU-min.
+All figures above and in the README come from the whole run of
+``signoff run signoff/boltsense.toml -j 8`` that ``.ci/run`` made on a clean
+clone of the commit that carries this datasheet. Its verdict was SIGNOFF OPEN
+with six failing rows, all listed in ``signoff/pending``.
 
-The table below gives each testbench's CPU time in that run, against the
+The times below come from an earlier whole run on 8 cores, of commit da59881,
+with the same testbenches except ``copy_turnon``, which then ran once a corner
+without mismatch. That run took 17.7 min of wall time and 135 CPU-min. The
+``copy_turnon`` line gives its 32 runs with eight samples a corner, from a
+later whole run on 7 cores.
+
+The table below gives each testbench's CPU time, against the
 split of the architecture's budget for the whole CI run (30 min on 8 cores,
 about 170 CPU-min). Times are taken from the first and last file times of
 each run's folder, and every run is one ngspice thread.
@@ -145,7 +151,7 @@ trim           4     6.3          1.6 min       4 x 2 = 8 CPU-min
 delay          5     10.4         2.1 min       4 (with noise and stability)
 noise          2     0.0          0.0 min
 stability      4     0.2          0.1 min
-copy_turnon    4     0.7          0.2 min       not in the budget
+copy_turnon    32    5.1          0.2 min       not in the budget
 model          none  not built                  4 x 3 = 12 CPU-min
 flow           none  not built                  6 CPU-min
 core checks    none  not built                  5 CPU-min
@@ -155,4 +161,4 @@ faults         none  not built                  30 CPU-min
 The calibration and system testbenches run over their split, by 32 and 6.6
 CPU-min. Both run at reltol 1e-4 with a 20 ps step, which the latch's decision
 near its trip point needs (bolt-sense: failures, section 9). With the parts
-not yet built at their budget, the whole run would come to about 190 CPU-min.
+not yet built at their budget, the whole run would come to about 195 CPU-min.

@@ -83,7 +83,7 @@ it, its severity, the fix, and the test or run that covers it. A cover marked
      - medium
      - Budget re-tallied, bisection steps from their own operating points,
        long sweeps as make targets.
-     - Bench times recorded in the datasheet from the first whole run.
+     - Bench times recorded in the datasheet from a whole sign-off run.
    * - DR9
      - ``pfet_01v8`` needs 1.0 to 1.1 V of gate drive at long lengths. A plain
        diode load leaves the Wilson output below X at ss, 1.62 V, -20 C.
@@ -120,7 +120,8 @@ it, its severity, the fix, and the test or run that covers it. A cover marked
        whose gate has not settled, because no run shows the copy's turn-on.
      - high
      - ``copy_turnon`` goes from normal operation into reset with CLK
-       stopped and prints the copy's settling time. It is 9.3 to 10.7 us
-       over the corners, and the datasheet gives a minimum reset width of
-       20 us.
+       stopped and prints the copy's settling time, the later of the
+       current to 1 % and PA - PB to 1 nA. It is 9.2 to 10.8 us over eight
+       samples at each corner, and the datasheet gives a minimum reset width
+       of 20 us.
      - Project row copy_turn_on (at most 20 us) at every corner.

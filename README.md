@@ -11,9 +11,12 @@ mirror while the search runs.
 Each input current is sunk by a modified Wilson stage: an NMOS (lvt) Wilson
 mirror whose output branch is fed by a level-shifted PMOS diode load in
 parallel with a constant PMOS bleed of 0.63 of the branch current. The load
-carries only the remaining 2.2 uA, so the transimpedance rises about 2.7 times
-over a plain diode load. A clamp keeps about 0.5 uA in the load when the input
-falls below the bleed, so the stage recovers from IIN = 0 within a few cycles.
+carries only the remaining 2.2 uA, so its transconductance falls and the
+transimpedance rises, by the current ratio of about 2.7 to first order, over a
+plain diode load. A clamp keeps about 0.5 uA in the load when the input falls
+below the bleed, so the stage does not slew back from VDD after IIN = 0. The
+decisions are correct again within 14 cycles of an overload at every corner
+(datasheet, section 4).
 
 ## 1. Block diagram
 
@@ -37,8 +40,9 @@ The analog part is the SPICE subcircuit `boltsense`; the calibration logic
 The table below gives each row of the specification with its limit and the
 worst figure over the corners that the row names. Every figure comes from the
 schematic (first-cut transistors with estimated wire loads; nothing is drawn
-yet), from one whole `signoff run signoff/boltsense.toml -j 8` of commit
-da59881, whose verdict was SIGNOFF OPEN. A row marked pending stands in
+yet), from the whole `signoff run signoff/boltsense.toml -j 8` that `.ci/run`
+made on a clean clone of the commit that carries this table, whose verdict was
+SIGNOFF OPEN. A row marked pending stands in
 `signoff/pending` with its reason. The core is not drawn yet, so the delay rows
 are met on the schematic only and the specification asks for the extracted
 core.
@@ -63,11 +67,11 @@ core.
 | logic_bench: self-checking bench of bs_cal | 0 | none | | pending, not written yet | |
 | logic_reset: unknowns after reset, Icarus | 0 | none | | pending, not written yet | |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | none | | pending, flow not run yet | |
-| copy_turn_on (project row): copy settling after PARK rises | 20 us | 10.68 us | ss_hot | met | schematic |
+| copy_turn_on (project row): copy settling after PARK rises, 8 samples a corner | 20 us | 10.80 us | ss_hot, sample 2 | met | schematic |
 
 ## 3. Use
 
-Two commands do all set-up on a fresh Debian or Ubuntu machine with the tools
+Two commands do all set-up on a machine (here Debian 13) with the tools
 below on the path:
 
 ```sh

@@ -15,10 +15,5 @@ XWB   VDD VSS AREF VB  PBL NB      bs_wilson
 XPRE  VDD VSS VB   VA  LP  LN  NB  bs_preamp
 XLAT  VDD VSS LP   LN  CLK QP  QN  bs_latch
 
-* Estimated wire loads
-CWVA  VA    VSS   5f
-CWVB  VB    VSS   5f
-CWLP  LP    VSS   3f
-CWLN  LN    VSS   3f
 
 .ends bs_core

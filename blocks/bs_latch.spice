@@ -48,19 +48,5 @@ XSP4  QN    QP    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 
 XSN3  QN    SP    SB    VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XSN4  SB    QP    VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* Estimated wire loads
-CWK   CK    VSS   3f
-CWB   CKB   VSS   1f
-CWS   S     VSS   1f
-CWP   P     VSS   1f
-CWQ   Q     VSS   1f
-CWXP  XP    VSS   2f
-CWXN  XN    VSS   2f
-CWNB  XNB   VSS   0.5f
-CWPB  XPB   VSS   0.5f
-CWSN  SN    VSS   1f
-CWSP  SP    VSS   1f
-CWSA  SA    VSS   0.5f
-CWSB  SB    VSS   0.5f
 
 .ends bs_latch

@@ -15,5 +15,4 @@ XWB   VDD VSS AREF VB  PBL NB      bs_wilson
 XPRE  VDD VSS VB   VA  LP  LN  NB  bs_preamp
 XLAT  VDD VSS LP   LN  CLK QP  QN  bs_latch
 
-
 .ends bs_core

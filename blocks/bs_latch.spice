@@ -48,5 +48,4 @@ XSP4  QN    QP    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 
 XSN3  QN    SP    SB    VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XSN4  SB    QP    VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-
 .ends bs_latch

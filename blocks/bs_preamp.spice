@@ -20,5 +20,4 @@ XMT1  S     NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58  
 XMT2  S     NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMT3  S     NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
 
-
 .ends bs_preamp

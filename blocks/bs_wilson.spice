@@ -33,5 +33,4 @@ XMC2  VDD   DR    T     VSS   sky130_fd_pr__nfet_01v8     w=2    l=1   ad=0.58  
 XCDR  VSS   DR    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 0.13 pF holds DR against kicks through XMC2
 XMCT  T     NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 6 uA exceeds the bleed
 
-
 .ends bs_wilson

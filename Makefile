@@ -7,11 +7,30 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
-.PHONY: all setup demo test pytest signoff sweeps clean
+.PHONY: all setup demo test pytest signoff sweeps layout clean
 
-all: cosim
+all: cosim layout
 
 include rtl/cosim.mk
+
+# ---------------------------------------------------------------------------
+# Layout of the core, drawn by Magic into build/layout
+# ---------------------------------------------------------------------------
+LAYOUT_DIR     := build/layout
+LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_DIR)/bs_core.gds
+
+# Magic stops reading the script at a Tcl error and waits for input, so its
+# input is empty and a missing GDS is the failure.
+$(LAYOUT_DIR)/bs_core.gds: $(LAYOUT_SOURCES)
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/bs_core.tcl < /dev/null > magic.log 2>&1
+	@test -f $@ || { tail -n 20 $(LAYOUT_DIR)/magic.log; \
+	    echo "layout: Magic wrote no GDS"; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Python packages that the project imports
@@ -22,20 +41,20 @@ setup:
 # ---------------------------------------------------------------------------
 # Demo: the whole circuit at typical
 # ---------------------------------------------------------------------------
-demo: setup cosim
+demo: setup cosim layout
 	$(SIGNOFF) sim signoff/boltsense.toml system --corner tt
 
 # ---------------------------------------------------------------------------
 # Test: unit tests, then sign-off of every configuration
 # ---------------------------------------------------------------------------
-test: setup cosim pytest signoff
+test: setup cosim layout pytest signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN passes here because
 # every open item is listed in signoff/pending, which is printed.
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config -j $(JOBS) | tee build/signoff.log; \
 	    tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
@@ -45,7 +64,7 @@ signoff: cosim
 # ---------------------------------------------------------------------------
 # Sweeps: every bench at every corner of the specification
 # ---------------------------------------------------------------------------
-sweeps: cosim
+sweeps: cosim layout
 	$(SIGNOFF) sim signoff/boltsense.toml system delay noise stability \
 	    --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/sweeps
 

@@ -3,7 +3,10 @@ bolt-sense stability bench: loop gain of the Wilson stage in both PARK states
 * stability.sp  Wilson loop gain from its two-node admittance
 * ---------------------------------------------------------------------------
 
-.include ../blocks/boltsense.spice
+.include ../blocks/bs_bias.spice
+.include ../blocks/bs_trim.spice
+.include ../blocks/bs_core.spice
+.include ../blocks/bs_buffer.spice
 
 .param vdd  = 1.8
 .param iref = 6u
@@ -20,6 +23,9 @@ bolt-sense stability bench: loop gain of the Wilson stage in both PARK states
 * ---------------------------------------------------------------------------
 * Two circuits, PARK low and PARK high
 * ---------------------------------------------------------------------------
+* The blocks of boltsense are placed here with its wire loads, because the
+* test current into X must reach a net inside the drawn core: only the
+* core's instances in this deck get their probes renamed after extraction.
 Vdd   vdd   0  {vdd}
 Vdig  vdig  0  {vdd}
 Vlo   lo    0  0
@@ -38,7 +44,17 @@ Cb0   ib0   0 0.2p
 Xp0   lo 0 0 vdig vdig park0 sky130_fd_sc_hd__buf_2
 Xd0   lo 0 0 vdig vdig low0  sky130_fd_sc_hd__buf_2
 Xh0   hi 0 0 vdig vdig high0 sky130_fd_sc_hd__buf_2
-XDUT0 vdd 0 iin0 iref0 ib0 clk park0 low0 low0 low0 low0 low0 high0 outp0 outn0 boltsense
+XBIAS0 vdd 0 ib0 nb0 pb0 pbl0 bs_bias
+XTRIM0 vdd 0 iin0 iref0 ain0 aref0 park0 low0 low0 low0 low0 low0 high0 nb0 pb0 bs_trim
+XCORE0 vdd 0 ain0 aref0 clk nb0 pbl0 qp0 qn0 bs_core
+XBUF0  vdd 0 qp0 qn0 outp0 outn0 bs_buffer
+Cwa0  ain0  0 15f
+Cwr0  aref0 0 15f
+Cwnb0 nb0   0 10f
+Cwpb0 pb0   0 10f
+Cwpl0 pbl0  0 10f
+Cwqp0 qp0   0 3f
+Cwqn0 qn0   0 3f
 Xfp0  clk outp0 0 0 vdig vdig qfp0 sky130_fd_sc_hd__dfxtp_1
 Xfn0  clk outn0 0 0 vdig vdig qfn0 sky130_fd_sc_hd__dfxtp_1
 Cwp0  outp0 0 10f
@@ -56,35 +72,45 @@ Cb1   ib1   0 0.2p
 Xp1   hi 0 0 vdig vdig park1 sky130_fd_sc_hd__buf_2
 Xd1   lo 0 0 vdig vdig low1  sky130_fd_sc_hd__buf_2
 Xh1   hi 0 0 vdig vdig high1 sky130_fd_sc_hd__buf_2
-XDUT1 vdd 0 iin1 iref1 ib1 clk park1 low1 low1 low1 low1 low1 high1 outp1 outn1 boltsense
+XBIAS1 vdd 0 ib1 nb1 pb1 pbl1 bs_bias
+XTRIM1 vdd 0 iin1 iref1 ain1 aref1 park1 low1 low1 low1 low1 low1 high1 nb1 pb1 bs_trim
+XCORE1 vdd 0 ain1 aref1 clk nb1 pbl1 qp1 qn1 bs_core
+XBUF1  vdd 0 qp1 qn1 outp1 outn1 bs_buffer
+Cwa1  ain1  0 15f
+Cwr1  aref1 0 15f
+Cwnb1 nb1   0 10f
+Cwpb1 pb1   0 10f
+Cwpl1 pbl1  0 10f
+Cwqp1 qp1   0 3f
+Cwqn1 qn1   0 3f
 Xfp1  clk outp1 0 0 vdig vdig qfp1 sky130_fd_sc_hd__dfxtp_1
 Xfn1  clk outn1 0 0 vdig vdig qfn1 sky130_fd_sc_hd__dfxtp_1
 Cwp1  outp1 0 10f
 Cwn1  outn1 0 10f
 
 * Test currents into IN (AIN) and X of the A-side stage
-Iti0  0 xdut0.ain         DC 0 AC 1
-Itx0  0 xdut0.xcore.xwa.x DC 0 AC 0
-Iti1  0 xdut1.ain         DC 0 AC 1
-Itx1  0 xdut1.xcore.xwa.x DC 0 AC 0
+Iti0  0 ain0         DC 0 AC 1
+Itx0  0 xcore0.xwa.x DC 0 AC 0
+Iti1  0 ain1         DC 0 AC 1
+Itx1  0 xcore1.xwa.x DC 0 AC 0
 
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
 .control
 op
-echo "ain_park0_v = $&v(xdut0.ain)"
-echo "ain_park1_v = $&v(xdut1.ain)"
-let pa = abs(@m.xdut1.xtrim.xpa.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut1.xtrim.xpa.xm2.msky130_fd_pr__pfet_01v8[vdsat])
-let unit = abs(@m.xdut0.xtrim.xdac.xu5_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut0.xtrim.xdac.xu5_0.msky130_fd_pr__pfet_01v8[vdsat])
+echo "ain_park0_v = $&v(ain0)"
+echo "ain_park1_v = $&v(ain1)"
+let pa = abs(@m.xtrim1.xpa.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtrim1.xpa.xm2.msky130_fd_pr__pfet_01v8[vdsat])
+let unit = abs(@m.xtrim0.xdac.xu5_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtrim0.xdac.xu5_0.msky130_fd_pr__pfet_01v8[vdsat])
 echo "pa_headroom_v = $&pa"
 echo "dac_headroom_v = $&unit"
 ac dec 40 10k 10G
-wrdata stability_in.txt vr(xdut0.ain) vi(xdut0.ain) vr(xdut0.xcore.xwa.x) vi(xdut0.xcore.xwa.x) vr(xdut1.ain) vi(xdut1.ain) vr(xdut1.xcore.xwa.x) vi(xdut1.xcore.xwa.x)
+wrdata stability_in.txt vr(ain0) vi(ain0) vr(xcore0.xwa.x) vi(xcore0.xwa.x) vr(ain1) vi(ain1) vr(xcore1.xwa.x) vi(xcore1.xwa.x)
 alter @iti0[acmag] = 0
 alter @iti1[acmag] = 0
 alter @itx0[acmag] = 1
 alter @itx1[acmag] = 1
 ac dec 40 10k 10G
-wrdata stability_x.txt vr(xdut0.ain) vi(xdut0.ain) vr(xdut0.xcore.xwa.x) vi(xdut0.xcore.xwa.x) vr(xdut1.ain) vi(xdut1.ain) vr(xdut1.xcore.xwa.x) vi(xdut1.xcore.xwa.x)
+wrdata stability_x.txt vr(ain0) vi(ain0) vr(xcore0.xwa.x) vi(xcore0.xwa.x) vr(ain1) vi(ain1) vr(xcore1.xwa.x) vi(xcore1.xwa.x)
 .endc

@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
-.PHONY: all setup demo test pytest signoff sweeps layout clean
+.PHONY: all setup demo test pytest signoff sweeps datasheet layout clean
 
 all: cosim layout
 
@@ -67,6 +67,14 @@ signoff: cosim layout
 sweeps: cosim layout
 	$(SIGNOFF) sim signoff/boltsense.toml system delay noise stability \
 	    --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/sweeps
+
+# ---------------------------------------------------------------------------
+# Datasheet plots, committed beside their generators
+# ---------------------------------------------------------------------------
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+datasheet: layout
+	$(KLAYOUT_PYTHON) doc/plot_layout.py $(LAYOUT_DIR)/bs_core.gds doc/plots/bs_core_layout.png
 
 clean:
 	rm -rf build

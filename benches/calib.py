@@ -18,15 +18,20 @@ PROBES = {
 }
 CYCLES = 104
 MATCH_VOLTS = 20e-6
-SPAN = 600e-9
-WIDE = 1200e-9
+
+# Nearly two DAC steps either way, so every residual within the
+# specification's limit lies inside and 6 steps reach 1 nA
+RESIDUAL_BRACKET = 32e-9
 
 
 def calibrate(env):
-    """Run the logic against the transistors; return the waves."""
+    """Run the logic against the transistors up to DONE; return the waves."""
+    # The run stops as DONE rises. It takes the same steps as a run to the
+    # end, because the stop time still sets the step limit.
     with Session(f"{env['dir']}/calibration.log") as session:
         session.load(deck("logic", env))
         session.command("save " + " ".join(PROBES.values()))
+        session.command(f"stop when cal_done > {float(env['vdd']) / 2}")
         session.command(f"tran 20p {RELEASE + CYCLES * PERIOD:.4e}")
         return {name: session.vector(vector) for name, vector in (("time", "time"), *PROBES.items())}
 
@@ -80,11 +85,14 @@ def main():
     try:
         if abs(bench.offset_voltage(32, True) - parked_offset) > MATCH_VOLTS:
             raise MeasurementError("the trip deck drew another mismatch sample than the calibration deck")
-        residual = bench.trip(code, SPAN)
+        residual = bench.trip(code, 0.0, RESIDUAL_BRACKET)
         end = 0 if code < 32 else 63
-        reference = code if code != end else 32
-        far = bench.trip(end, WIDE)
-        near = residual if reference == code else bench.trip(reference, SPAN)
+        if code != end:
+            reference, near = code, residual
+            far = bench.trip_from(end, code, residual)
+        else:
+            reference, far = 32, residual
+            near = bench.trip_from(reference, code, residual)
     finally:
         bench.close()
 

@@ -7,12 +7,16 @@ import sys
 from tripbench import TripBench, environment
 from boltsense.measure import MeasurementError
 
+# The offset before trim lies anywhere in the trim range
+SPAN = 600e-9
+
 
 def main():
     env = environment()
     bench = TripBench(env, "trip.log")
     try:
-        trips = {code: bench.trip(code, 1200e-9 if code != 32 else 600e-9) for code in (0, 32, 63)}
+        middle = bench.trip(32, 0.0, SPAN)
+        trips = {0: bench.trip_from(0, 32, middle), 32: middle, 63: bench.trip_from(63, 32, middle)}
     finally:
         bench.close()
 

@@ -11,12 +11,27 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from boltsense.measure import MeasurementError, bisect_trip  # noqa: E402
+from boltsense.measure import MeasurementError, search_trip  # noqa: E402
 from boltsense.session import Session  # noqa: E402
 
 PERIOD = 4e-9
 IREF = 6e-6
 RELEASE = 20e-9
+
+# Trip search
+RESOLUTION = 1e-9
+STEPS = 12
+WIDENINGS = 3
+
+# Nominal DAC unit and its spread over corners and samples
+UNIT = 8.6e-9
+UNIT_SPREAD = 0.1
+
+# The third edge rises at 2.5 periods and CLK falls at 3. OUTP is read 1.8 ns
+# after the edge (the specification's delay limit), before the costly falling
+# edge.
+DECIDED = 2.95 * PERIOD
+HELD_UNTIL = 3.45 * PERIOD
 
 # The DUT comes first and the kit cells are the same in both forms, so every
 # form draws the same mismatch sample from the same seed.
@@ -66,17 +81,23 @@ Vhold hold 0 PWL(0 {{vdd}} 1n {{vdd}} 1.1n 0)
 
 # Trip points: PARK and TRIM held by sources
 HELD = """
-.param park=0 c0=0 c1=0 c2=0 c3=0 c4=0 c5=1
-Vpark cal_park 0 {vdd*park}
-Vc0   cal_t0   0 {vdd*c0}
-Vc1   cal_t1   0 {vdd*c1}
-Vc2   cal_t2   0 {vdd*c2}
-Vc3   cal_t3   0 {vdd*c3}
-Vc4   cal_t4   0 {vdd*c4}
-Vc5   cal_t5   0 {vdd*c5}
+Vpark cal_park 0 0
+Vc0   cal_t0   0 0
+Vc1   cal_t1   0 0
+Vc2   cal_t2   0 0
+Vc3   cal_t3   0 0
+Vc4   cal_t4   0 0
+Vc5   cal_t5   0 {vdd}
 Vrst  rstsrc   0 0
 Vhold hold     0 0
 """
+
+# libngspice starts on Sparse 1.3. KLU gave the same calibration and trip
+# decisions for 16 % less CPU.
+SOLVER = ".options klu"
+
+# Saving only these vectors takes a tenth off each trip step
+SAVED = "outp clk xdut.xcore.va xdut.xcore.vb"
 
 
 def environment():
@@ -104,6 +125,7 @@ def deck(form, env):
         f".param vdd={env['vdd']} period={PERIOD} iref={IREF} idiff=0",
         CIRCUIT,
         body,
+        SOLVER,
         ".end",
     ])
 
@@ -115,14 +137,16 @@ class TripBench:
         self.vdd = float(env["vdd"])
         self.session = Session(Path(env["dir"]) / log_name)
         self.session.load(deck("held", env))
+        self.session.command(f"save {SAVED}")
 
     def set(self, code, park, difference):
-        # alterparam takes one parameter a command
+        # The sources are altered in place. alterparam needs a reset, which
+        # rebuilds the whole circuit in 0.3 to 0.5 s, and every analysis
+        # starts from its own operating point either way.
         for bit in range(6):
-            self.session.command(f"alterparam c{bit}={(code >> bit) & 1}")
-        self.session.command(f"alterparam park={int(park)}")
-        self.session.command(f"alterparam idiff={difference:.6e}")
-        self.session.command("reset")
+            self.session.command(f"alter vc{bit} dc = {self.vdd * ((code >> bit) & 1)}")
+        self.session.command(f"alter vpark dc = {self.vdd * int(park)}")
+        self.session.command(f"alter iin dc = {IREF + difference:.12e}")
 
     def offset_voltage(self, code, park):
         """VA - VB at the operating point, for the check that two decks share a sample."""
@@ -135,15 +159,38 @@ class TripBench:
         # The first edges after the operating point still carry the latch's
         # start-up state, and a 50 ps step moved the trip point by 60 nA
         self.set(code, False, difference)
-        self.session.command(f"tran 20p {3.4 * PERIOD:.4e}")
-        outp = self.session.value("outp", 3.35 * PERIOD)
+        self.session.command(f"tran 20p {DECIDED + 0.01 * PERIOD:.4e}")
+        outp = self.session.value("outp", DECIDED)
         self.session.command("destroy all")
+
+        # Within a few nA of the trip point the latch can still be
+        # regenerating at DECIDED. The edge is then run again up to the end of
+        # the period, where the SR stage holds whatever it decided.
+        if abs(outp - self.vdd / 2) < 0.4 * self.vdd:
+            self.session.command(f"tran 20p {HELD_UNTIL + 0.01 * PERIOD:.4e}")
+            outp = self.session.value("outp", HELD_UNTIL)
+            self.session.command("destroy all")
+        if abs(outp - self.vdd / 2) < 0.4 * self.vdd:
+            raise MeasurementError(f"OUTP at {outp:.3f} V had not settled {HELD_UNTIL - 2.5 * PERIOD:.2e} s "
+                                   f"after the third edge, at code {code} and {difference:.4e} A")
         return outp > self.vdd / 2
 
-    def trip(self, code, span):
-        """IIN - IREF where OUTP turns high, to 1 nA in at most 12 steps."""
-        point, _ = bisect_trip(lambda difference: self.decide(code, difference), -span, span, 1e-9, 12)
+    def trip(self, code, centre, half_width):
+        """IIN - IREF where OUTP turns high, to 1 nA, from a bracket about centre."""
+        # The bracket is stretched to a power of two of the resolution, which
+        # costs no extra step
+        width = RESOLUTION
+        while width < 2 * half_width:
+            width *= 2
+        point, _ = search_trip(lambda difference: self.decide(code, difference),
+                               centre - width / 2, centre + width / 2, RESOLUTION, STEPS, WIDENINGS)
         return point
+
+    def trip_from(self, code, known_code, known_trip):
+        """The trip point at code, bracketed from another code's by the nominal unit."""
+        # trip(c) = offset - (2c - 63) Iu
+        shift = 2 * (code - known_code) * UNIT
+        return self.trip(code, known_trip - shift, max(UNIT_SPREAD * abs(shift), UNIT))
 
     def close(self):
         self.session.close()

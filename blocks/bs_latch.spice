@@ -17,10 +17,12 @@ XCI2P CK    CKB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=5.04 l=0.15 ad=1.462
 
 * StrongARM
 XMT   S     CK    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ tail
-XM1   P     INP   S     VSS   sky130_fd_pr__nfet_01v8_lvt w=3    l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 0.9 um2: pair sigma about 8 mV, 45 nA at the input
-XM2   Q     INN   S     VSS   sky130_fd_pr__nfet_01v8_lvt w=3    l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XM3   XN    XP    P     VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ cross-coupled pair kept small, so XN and XP stay light
-XM4   XP    XN    Q     VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XM1A  P     INP   S     VSS   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.6  ad=0.435 as=0.435 pd=3.58  ps=3.58   $ 1.8 um2 in two fingers: at 0.9 um2 the latch took the offset before trim past the trim range at ff_cold
+XM1B  P     INP   S     VSS   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.6  ad=0.435 as=0.435 pd=3.58  ps=3.58
+XM2A  Q     INN   S     VSS   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.6  ad=0.435 as=0.435 pd=3.58  ps=3.58
+XM2B  Q     INN   S     VSS   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.6  ad=0.435 as=0.435 pd=3.58  ps=3.58
+XM3   XN    XP    P     VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.3  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ narrow, so XN and XP stay light; l=0.3 for its share of the offset
+XM4   XP    XN    Q     VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.3  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XM5   XN    XP    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ same width as XM3: the pull-up only restores the high side
 XM6   XP    XN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XR1   XN    CK    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ resets, minimum that precharges in 1 ns

@@ -8,10 +8,10 @@
 * Copy mirror device
 * ---------------------------------------------------------------------------
 
-.subckt bs_trim_copy D G VDD
+.subckt bs_trim_copy D G VDD w=100
 * Two devices in series: W/L 2.5 over 4000 um2 needs l=40, beyond the kit's l=20.
-XM1     M     G     VDD   VDD  sky130_fd_pr__pfet_01v8     w=100 l=20 ad=29    as=29    pd=200.58 ps=200.58 $ 4000 um2 in all: OA-OB sigma 6.6 nA
-XM2     D     G     M     VDD  sky130_fd_pr__pfet_01v8     w=100 l=20 ad=29    as=29    pd=200.58 ps=200.58 $ W/L 2.5: Vsg 1.37 V at ss, -20 C
+XM1     M     G     VDD   VDD  sky130_fd_pr__pfet_01v8     w={w} l=20 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)} $ 4000 um2 in all: OA-OB sigma 6.6 nA
+XM2     D     G     M     VDD  sky130_fd_pr__pfet_01v8     w={w} l=20 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)} $ W/L 2.5: Vsg 1.37 V at ss, -20 C
 .ends bs_trim_copy
 
 * ---------------------------------------------------------------------------
@@ -64,9 +64,14 @@ XMC3    CIN   CIN   CX    CX   sky130_fd_pr__nfet_01v8_lvt w={m3_w} l={m3_l} ad=
 
 * Copy mirror
 XMCS    CG    CX    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w={m2_w} l={m2_l} ad={0.29*m2_w} as={0.29*m2_w} pd={2*(m2_w+0.29)} ps={2*(m2_w+0.29)} $ copies XMC2; 0.25 V Vds at ss, 1.62 V
-XPD     CG    CG    VDD   bs_trim_copy  $ input diode, same size as the outputs
-XPA     OA    CG    VDD   bs_trim_copy  $ matched to XPB
-XPB     OB    CG    VDD   bs_trim_copy  $ matched to XPA
+* The outputs are 1.2 % wider than the input diode. The chain from CIN to OA
+* loses 0.3 to 2.2 % over the corners (the lvt copy's low drain voltage, and
+* the diode's 0.6 V more source-drain voltage than OA's), and a copy current
+* below the pin's moves the load current and with it the input-referred
+* offset of the preamplifier and latch between PARK and operation.
+XPD     CG    CG    VDD   bs_trim_copy  w=100    $ input diode
+XPA     OA    CG    VDD   bs_trim_copy  w=101.2  $ matched to XPB
+XPB     OB    CG    VDD   bs_trim_copy  w=101.2  $ matched to XPA
 
 * Estimated wire loads
 CPARKB  PARKB VSS   3f

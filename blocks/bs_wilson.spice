@@ -8,20 +8,24 @@
 .subckt bs_wilson VDD VSS IN OUT PBL NB
 
 * Wilson mirror
-XM1   IN    X     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20   l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58   $ 80 um2: pair sigma about 75 nA at gm/Id 15
-XM2   X     X     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20   l=4   ad=5.8   as=5.8   pd=40.58  ps=40.58   $ matched to XM1
+XM1A  IN    X     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=10   l=4   ad=2.9   as=2.9   pd=20.58  ps=20.58   $ 80 um2 in two fingers: pair sigma about 75 nA at gm/Id 15
+XM1B  IN    X     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=10   l=4   ad=2.9   as=2.9   pd=20.58  ps=20.58
+XM2A  X     X     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=10   l=4   ad=2.9   as=2.9   pd=20.58  ps=20.58   $ matched to XM1
+XM2B  X     X     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=10   l=4   ad=2.9   as=2.9   pd=20.58  ps=20.58
 XM3   OUT   IN    X     X     sky130_fd_pr__nfet_01v8_lvt w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ body at source: keeps IN within two Vgs
 
 * Compensation: the IN pole must dominate X's in both PARK states
 XCC   VSS   IN    VSS   VSS   sky130_fd_pr__nfet_01v8     w=8    l=8   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 0.5 pF gate: 60 deg without the pin's 0.2 pF
 
 * Load: PMOS diode, level-shifted
-XML   OUT   G     VDD   VDD   sky130_fd_pr__pfet_01v8     w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 2.2 uA at gm/Id 10: 45 kOhm, load pair sigma 46 nA
+XMLA  OUT   G     VDD   VDD   sky130_fd_pr__pfet_01v8     w=2    l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 2.2 uA at gm/Id 10 in two fingers: 45 kOhm, load pair sigma 46 nA
+XMLB  OUT   G     VDD   VDD   sky130_fd_pr__pfet_01v8     w=2    l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMF   VDD   OUT   G     VSS   sky130_fd_pr__nfet_01v8     w=2    l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ one Vgs of shift lifts OUT clear of X at ss, 1.62 V
 XMFS  G     NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 6 uA: gate pole well above the load loop's crossover
 
 * Bleed
-XMB   OUT   PBL   VDD   VDD   sky130_fd_pr__pfet_01v8     w=5    l=4   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ 3.8 uA, 0.63 of the branch; 20 um2 for 35 nA
+XMBA  OUT   PBL   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2.5  l=4   ad=0.725 as=0.725 pd=5.58   ps=5.58    $ 3.8 uA, 0.63 of the branch, in two fingers; 20 um2 for 35 nA
+XMBB  OUT   PBL   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2.5  l=4   ad=0.725 as=0.725 pd=5.58   ps=5.58
 
 * Clamp: replica of the load at 0.3 uA, and a pair that sinks from OUT above it
 XMLR  DR    GR    VDD   VDD   sky130_fd_pr__pfet_01v8     w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ same as XML

@@ -134,6 +134,56 @@ def bisect_trip(decide, low, high, resolution, max_steps):
     return (below + above) / 2, steps
 
 
+def search_trip(decide, low, high, resolution, max_steps, widenings):
+    low, high = _real("low", low), _real("high", high)
+    resolution = _real("resolution", resolution)
+    if not low < high or resolution <= 0 or high - low <= resolution:
+        raise MeasurementError(f"bad bracket {low}..{high} or resolution {resolution}")
+    if isinstance(widenings, bool) or not isinstance(widenings, int) or widenings < 0:
+        raise MeasurementError(f"widenings {widenings!r} is not a count")
+
+    # An end carried over from a missed bracket has decided already
+    low_decided = high_decided = False
+    steps = []
+    for _ in range(widenings + 1):
+        # low..high is rounded, and a bracket of exactly 2^n resolutions must
+        # not cost an extra step
+        needed = 0
+        width = high - low
+        while width > resolution * (1 + 1e-9):
+            width /= 2
+            needed += 1
+        if needed > max_steps:
+            raise MeasurementError(f"{needed} steps needed to reach {resolution} over "
+                                   f"{low}..{high}, limit {max_steps}")
+
+        # halve the bracket
+        below, above = low, high
+        seen_false, seen_true = low_decided, high_decided
+        for _ in range(needed):
+            x = (below + above) / 2
+            decision = decide(x)
+            if not isinstance(decision, (bool, np.bool_)):
+                raise MeasurementError(f"decision at {x} is {decision!r}, not a bool")
+            steps.append((x, bool(decision)))
+            if decision:
+                above, seen_true = x, True
+            else:
+                below, seen_false = x, True
+        if seen_false and seen_true:
+            return (below + above) / 2, steps
+
+        # Missed: twice as wide, beyond the end that decided
+        width = high - low
+        if seen_true:
+            low, high = above - 2 * width, above
+            low_decided, high_decided = False, True
+        else:
+            low, high = below, below + 2 * width
+            low_decided, high_decided = True, False
+    raise TripOutOfRange(f"trip point not inside {low}..{high} after {widenings} widenings")
+
+
 # ---------------------------------------------------------------------------
 # Noise
 # ---------------------------------------------------------------------------
@@ -179,6 +229,48 @@ def input_referred_rms(freq, output_density, gain, f_low=1e3, f_high=1e9):
     if not math.isfinite(magnitude) or magnitude == 0:
         raise MeasurementError(f"gain {gain!r} cannot refer noise to the input")
     return integrated_rms(freq, output_density, f_low, f_high) / magnitude
+
+
+# ---------------------------------------------------------------------------
+# Frequency response
+# ---------------------------------------------------------------------------
+
+def _response(freq, response):
+    freq = _series("frequency", freq)
+    _increasing("frequency", freq)
+    if freq[0] <= 0:
+        raise MeasurementError(f"frequency {freq[0]} Hz is not positive")
+    try:
+        response = np.asarray(response, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"response: not numeric ({error})") from error
+    if response.shape != freq.shape:
+        raise MeasurementError(f"response: {response.shape} points, expected {freq.shape}")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise MeasurementError("response: zero, NaN or infinite value")
+    return freq, response
+
+
+def bandwidth(freq, response):
+    freq, response = _response(freq, response)
+    level = np.abs(response) / abs(response[0])
+    under = np.flatnonzero(level < 1 / math.sqrt(2))
+    if len(under) == 0:
+        raise MeasurementError(f"response does not fall 3 dB by {freq[-1]} Hz")
+
+    # half power, between the two points in log-log
+    i = under[0]
+    x0, x1 = math.log(freq[i - 1]), math.log(freq[i])
+    y0, y1 = math.log(level[i - 1]), math.log(level[i])
+    return math.exp(x0 + (x1 - x0) * (math.log(1 / math.sqrt(2)) - y0) / (y1 - y0))
+
+
+def group_delay(freq, response):
+    freq, response = _response(freq, response)
+    phase = np.unwrap(np.angle(response))
+    if np.any(np.abs(np.diff(phase)) > math.pi / 2):
+        raise MeasurementError("phase moves by more than 90 deg between two points, too few points a decade")
+    return -np.gradient(phase, 2 * math.pi * freq)
 
 
 # ---------------------------------------------------------------------------

@@ -10,7 +10,9 @@ bolt-sense: design review
 ===========
 
 The plan was reviewed before design work, and again later by reading the plan
-and the specification. The table lists each finding with the case that shows
+and the specification. Findings DR14 to DR21 come from a reading of the first
+cut's netlists, main testbenches, documents and a few waveforms, and a rerun of
+its CI on a clean clone. The table lists each finding with the case that shows
 it, its severity, the fix, and the test or run that covers it. A cover marked
 "later" is not built yet and stands in ``signoff/pending``.
 
@@ -125,3 +127,74 @@ it, its severity, the fix, and the test or run that covers it. A cover marked
        samples at each corner, and the datasheet gives a minimum reset width
        of 20 us.
      - Project row copy_turn_on (at most 20 us) at every corner.
+   * - DR14
+     - ``XM3`` of ``bs_wilson`` has its body on its source X. In SKY130 an
+       NMOS body apart from the substrate exists only in an isolated p-well,
+       so a layout with M3 in the substrate fails LVS on the body.
+     - high
+     - Each core M3 is drawn in its own p-well inside a deep n-well, ringed
+       by an n-well tie to VDD, with a p-tap on that stage's X. The replicas
+       ``XMD3`` and ``XMC3`` of ``bs_trim`` stay schematic and each needs an
+       island of its own when drawn.
+     - LVS of ``bs_core`` in ``signoff/core.toml`` (each M3's body on its
+       own X).
+   * - DR15
+     - The front end's settling and overload recovery are printed, never
+       held, so a drawn core with more capacitance could slow them with no
+       row failing.
+     - medium
+     - Project rows settle_cycles (at most 13) and recovery_cycles (at most
+       16) at every corner, and the ``frontend`` AC bench for bandwidth and
+       group delay in the datasheet.
+     - ``system`` at every corner on the extracted core; ``frontend`` run by
+       ``signoff sim``.
+   * - DR16
+     - ``benches/trim_block.sp`` was used by no configuration and named an
+       absolute path to the kit.
+     - low
+     - Removed.
+     - None needed.
+   * - DR17
+     - With no mismatch, decisions near zero input alternated at ss_hot and
+       ss_cold.
+     - medium
+     - Measured with the ``band`` bench at every corner: zero on the
+       schematic without the core's estimated wire loads, at most about
+       0.15 nA with them. The cause is kickback held on LP and LN. The band
+       is far below the residual limit, so no circuit change was made.
+     - ``band`` run by ``signoff sim`` (datasheet, section 4.4).
+   * - DR18
+     - The whole CI run was 140 CPU-min before the drawn core, the model,
+       the logic's benches and flow and four faults, which would exceed
+       180 CPU-min on a 2-core machine.
+     - high
+     - Trip points bisected from brackets, the trip deck altered in place,
+       KLU, the calibration stopped at DONE, and a 20 ps step limit in the
+       delay bench. The calibration bench stays above its 60 CPU-min target
+       (bolt-sense: failures, section 14).
+     - The CPU table of the datasheet, section 6, from the whole run.
+   * - DR19
+     - ``signoff`` renames probes below a drawn cell only for its instances
+       in the deck, so the stability bench's test current into
+       ``xdut0.xcore.xwa.x`` would land on a new floating node.
+     - high
+     - The stability bench places ``bs_bias``, ``bs_trim``, ``bs_core`` and
+       ``bs_buffer`` at its own top level. VA, VB, LP and LN are labelled in
+       the core's top cell for the benches that probe them.
+     - ``stability`` on the extracted core at every corner.
+   * - DR20
+     - Once the core is drawn, a circuit fault patched into a drawn block's
+       schematic alone changes nothing that is simulated.
+     - high
+     - The circuit fault sits in ``bs_trim``, which stays schematic, and the
+       layout fault patches the layout script and is remade by ``make``.
+     - Faults ``trim_msb_complement`` (trim_range) and ``core_nb_via``
+       (LVS of ``bs_core``).
+   * - DR21
+     - A crossing kept as a new corner would make six locked rows binding
+       there, at about 20 CPU-min.
+     - medium
+     - The fast-hot-low crossing is the project row trim_range_ff_hot_low on
+       ``ff_cold`` with temperature and supply moved. The passive crossings
+       were shown once to change nothing.
+     - That row; the crossings table of the datasheet, section 4.3.

@@ -97,3 +97,80 @@ operating point still carried the latch's start-up state. All simulations now
 run at reltol 1e-4, where a 20 ps step lands at 12.6 nA, and the trip bench
 judges the third edge (``signoff/boltsense.toml``, ``benches/tripbench.py``).
 The eight samples at tt then gave residuals of 2.1 to 18.5 nA.
+
+10. Latch offset from the first drawn latch
+===========================================
+
+On the first extracted core the delay bench at tt failed because OUTP stayed
+high through the whole run, while the bench at ss_hot measured a delay. The
+preamplifier and the static path were balanced (VA - VB within 0.44 mV of the
+trim step at the operating point), but the StrongARM decided XN low for
+LP - LN of -20 mV. The extracted netlist coupled Q to XN by 0.110 fF and P to
+XP by only 0.032 fF, and P to XN by 0.336 fF against 0.256 fF from Q to XP.
+With those coupling capacitors set to the mean of each mirror pair the same
+netlist decided correctly. The latch was redrawn with the XN and XP crossing
+moved away from P and Q, metal2 shields beside it and CLK run across both
+outputs of the preamplifier, which took its systematic offset at the
+preamplifier input from -5.35 mV to 0.01 mV (``layout/latch.tcl``).
+
+11. Bleed current of the drawn fingers
+======================================
+
+The drawn core's transimpedance came out 27 % below the schematic's at tt.
+The drawn bleed has two fingers of w=2.5 a stage, which carry 11 % more than
+one device of w=5 in the kit's models, so the bleed took 4.2 uA of the
+branch's 6 uA instead of 3.8 uA and the load only 1.9 uA. The bias copy of
+the bleed is now two fingers of w=2.5 too, which puts 3.75 uA in the bleed and
+2.25 uA in the load. The schematic of the core now lists every drawn finger
+as its own device (mirror, loads and bleeds, the preamplifier's pair and
+loads, the latch's pair), so the schematic and the extracted core agree on
+the low-frequency transimpedance to the last digit (197.6 kOhm at tt,
+413.5 kOhm at ss_cold) (``blocks/bs_bias.spice``, ``blocks/bs_wilson.spice``,
+``blocks/bs_preamp.spice``, ``blocks/bs_latch.spice``).
+
+12. Residual offset between PARK and operation
+==============================================
+
+On the extracted core two of eight samples at ss_cold calibrated to a
+residual of 31.5 and 29.5 nA, with copy errors of only -2.7 and 3.4 nA. The
+trip point at the calibrated code moved by -22, -20 and 14 nA between PARK
+and operation on three samples. The copy mirror delivers 0.3 to 2.2 % less
+than the pin current (the lvt copy runs at a lower drain voltage than the
+Wilson replica, and the input diode at 0.6 V more source-drain voltage than
+the outputs), so in PARK the loads carry less current, the transimpedance is
+higher, and the offsets of the preamplifier and latch refer to a different
+input current. With the missing 124 nA added to both inputs in PARK, the
+parked trip points of those samples moved so that the search would end on
+codes with residuals of 12.5, 10.1 and 10.5 nA (worked out from the bisected
+trip points, not from a calibration run).
+The copy outputs are now 1.2 % wider than the input diode, which leaves the
+copy within 1 % of the pin current at every corner (``blocks/bs_trim.spice``).
+Together with note 11, the residual on the extracted core is within 22.5 nA
+on eight samples at ss_hot and eight at ss_cold.
+
+13. Trip bench reading a latch still regenerating
+=================================================
+
+Within a nanoampere of the trip point the StrongARM can still be regenerating
+when the trip bench reads OUTP 1.8 ns after the third edge, and the bench
+stopped with an undecided output on one sample at ss_cold and one at ss_hot.
+An undecided read now runs the edge again up to the end of the period, where
+the SR stage holds the decision; a read still undecided there fails the run
+(``benches/tripbench.py``).
+
+14. Calibration bench over its CPU target
+=========================================
+
+The calibration bench's 32 runs took 95.7 CPU-min against a target of 60.
+Three changes that keep reltol 1e-4, the 20 ps step, the third-edge decision
+and the 1 nA resolution were made and timed on the schematic: trip points
+bisected from brackets of two DAC steps around the calibrated code's trip and
+around the far code's predicted trip (widened a bounded number of times, else
+the run fails), the trip deck altered in place instead of rebuilt for every
+step, and the KLU solver with only the probed vectors saved. They took the
+bench to 75.0 CPU-min on the schematic. The calibration transient alone is
+about 59 of those minutes, and ngspice holds trtol at 1 with XSPICE devices
+present, so ``.options trtol`` and ``xtrtol`` left its 30657 points
+unchanged. On the extracted core a run takes about 2.6 CPU-min. The target is
+missed; the CPU table of the datasheet gives the bench's share of the whole
+run (``benches/calib.py``, ``benches/tripbench.py``).

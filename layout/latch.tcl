@@ -18,8 +18,8 @@ namespace eval bs_latch {
         XMLP/XMLN    {pfet_01v8      1     1.2   2}
         XMT1-3       {nfet_01v8      2     2     1}
         XMT          {nfet_01v8      4     0.15  1}
-        XM1/XM2      {nfet_01v8_lvt  3     0.3   2}
-        XM3/XM4      {nfet_01v8      1     0.15  1}
+        XM1/XM2      {nfet_01v8_lvt  3     0.6   2}
+        XM3/XM4      {nfet_01v8      1     0.3   1}
         XM5/XM6      {pfet_01v8      1     0.15  1}
         XR1/XR2      {pfet_01v8      0.5   0.15  1}
         XR3/XR4      {pfet_01v8      0.5   0.15  1}
@@ -233,13 +233,13 @@ proc bs_latch::draw_part {} {
     }
     place tail {*}$unit(XMT) [expr {$ci2 + 1.9}] 0 both
     lassign $unit(XM1/XM2) type w l
-    row pair {*}$unit(XM1/XM2) [expr {[gx tail] + 1.1}] [expr {$l + 0.9}] $abba
+    row pair {*}$unit(XM1/XM2) [expr {[gx tail] + 0.8 + $l}] [expr {$l + 0.9}] $abba
 
     # -----------------------------------------------------------------------
     # Halves: StrongARM precharge, reset and cross-coupled devices, then the
     # isolating inverters and NAND, with NMOS gates on t0 and PMOS on t2
     # -----------------------------------------------------------------------
-    set arm [expr {[gx pair1] + 1.6}]
+    set arm [expr {[gx pair5] - 3.5}]
     set cross1 [expr {[gx pair5] + 1.0}]
     set cross2 [expr {$cross1 + 1.5}]
     set col1 [expr {$cross2 + 1.2}]

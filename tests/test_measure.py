@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boltsense.measure import (MeasurementError, TripOutOfRange, bisect_trip, clock_to_output,
-                               crossings, input_referred_rms, integrated_rms, read_prints,
-                               read_wrdata, worst)
+from boltsense.measure import (MeasurementError, TripOutOfRange, bandwidth, bisect_trip,
+                               clock_to_output, crossings, group_delay, input_referred_rms,
+                               integrated_rms, read_prints, read_wrdata, search_trip, worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -118,6 +118,57 @@ def test_bisection_limits():
         bisect_trip(crashing, -600e-9, 600e-9, 1e-9, 12)
 
 
+@pytest.mark.parametrize("trip", [13.7e-9, -21.2e-9])
+def test_search_inside_bracket(trip):
+    calls = []
+    found, steps = search_trip(step_at(trip, calls), -32e-9, 32e-9, 1e-9, 12, 3)
+    assert found == pytest.approx(trip, abs=0.5e-9)
+    assert len(calls) == 6
+    assert [x for x, _ in steps] == calls
+
+
+def test_search_of_a_power_of_two_bracket_off_zero():
+    calls = []
+    found, _ = search_trip(step_at(402.3e-9, calls), 414.1e-9 - 64e-9, 414.1e-9 + 64e-9, 1e-9, 12, 3)
+    assert found == pytest.approx(402.3e-9, abs=0.5e-9)
+    assert len(calls) == 7
+
+
+@pytest.mark.parametrize("trip, calls_made", [(-50.3e-9, 6 + 7), (70.6e-9, 6 + 7), (31.9e-9, 6 + 7),
+                                              (-200.4e-9, 6 + 7 + 8)])
+def test_search_widens_past_a_missed_end(trip, calls_made):
+    calls = []
+    found, _ = search_trip(step_at(trip, calls), -32e-9, 32e-9, 1e-9, 12, 3)
+    assert found == pytest.approx(trip, abs=0.5e-9)
+    assert len(calls) == calls_made
+
+
+@pytest.mark.parametrize("trip", [900e-9, -900e-9])
+def test_search_gives_up_after_its_widenings(trip):
+    calls = []
+    with pytest.raises(TripOutOfRange):
+        search_trip(step_at(trip, calls), -32e-9, 32e-9, 1e-9, 12, 2)
+    assert len(calls) == 6 + 7 + 8
+
+
+def test_search_limits():
+    with pytest.raises(MeasurementError):
+        search_trip(step_at(0, []), 32e-9, -32e-9, 1e-9, 12, 3)
+    with pytest.raises(MeasurementError):
+        search_trip(step_at(0, []), -0.4e-9, 0.4e-9, 1e-9, 12, 3)
+    with pytest.raises(MeasurementError):
+        search_trip(step_at(0, []), -32e-9, 32e-9, 1e-9, 5, 3)
+    with pytest.raises(MeasurementError):
+        search_trip(step_at(0, []), -32e-9, 32e-9, 1e-9, 12, -1)
+    with pytest.raises(MeasurementError):
+        search_trip(lambda x: 1, -32e-9, 32e-9, 1e-9, 12, 3)
+
+    def crashing(x):
+        raise RuntimeError("simulation failed")
+    with pytest.raises(RuntimeError):
+        search_trip(crashing, -32e-9, 32e-9, 1e-9, 12, 3)
+
+
 # ---------------------------------------------------------------------------
 # Noise
 # ---------------------------------------------------------------------------
@@ -162,6 +213,50 @@ def test_bad_spectra_fail():
         integrated_rms(FREQ, np.where(FREQ > 1e6, np.nan, density), 1e3, 1e9)
     with pytest.raises(MeasurementError):
         integrated_rms(FREQ, density, 1e3, 1e11)
+
+
+# ---------------------------------------------------------------------------
+# Frequency response
+# ---------------------------------------------------------------------------
+
+SWEEP = np.logspace(3, 10, 7 * 40 + 1)
+
+
+def poles(*frequencies, gain=-160e3):
+    response = np.full(len(SWEEP), gain, dtype=complex)
+    for pole in frequencies:
+        response /= 1 + 1j * SWEEP / pole
+    return response
+
+
+def test_bandwidth_of_one_and_two_poles():
+    assert bandwidth(SWEEP, poles(22e6)) == pytest.approx(22e6, rel=1e-3)
+    assert bandwidth(SWEEP, poles(22e6, 22e6)) == pytest.approx(22e6 * math.sqrt(math.sqrt(2) - 1), rel=1e-3)
+    assert bandwidth(SWEEP, poles(22e6, 300e6)) < bandwidth(SWEEP, poles(300e6, 300e6))
+
+
+def test_group_delay_of_poles_and_a_pure_delay():
+    assert group_delay(SWEEP, poles(22e6))[0] == pytest.approx(1 / (2 * math.pi * 22e6), rel=1e-3)
+    assert group_delay(SWEEP, poles(22e6, 88e6))[0] == pytest.approx(
+        1 / (2 * math.pi * 22e6) + 1 / (2 * math.pi * 88e6), rel=1e-3)
+    linear = np.linspace(1e6, 1e9, 2001)
+    delay = group_delay(linear, np.exp(-2j * math.pi * linear * 3e-9))
+    assert delay == pytest.approx(np.full(len(linear), 3e-9), rel=1e-9)
+
+
+def test_bad_responses_fail():
+    with pytest.raises(MeasurementError):
+        bandwidth(SWEEP, poles(22e12))
+    with pytest.raises(MeasurementError):
+        bandwidth(SWEEP[::-1], poles(22e6))
+    with pytest.raises(MeasurementError):
+        bandwidth(SWEEP, np.where(SWEEP > 1e6, np.nan, poles(22e6)))
+    with pytest.raises(MeasurementError):
+        bandwidth(SWEEP, poles(22e6)[:-1])
+    with pytest.raises(MeasurementError):
+        group_delay(SWEEP, np.where(SWEEP > 1e6, 0, poles(22e6)))
+    with pytest.raises(MeasurementError):
+        group_delay(SWEEP[::40], np.exp(-2j * math.pi * SWEEP[::40] * 3e-9))
 
 
 # ---------------------------------------------------------------------------

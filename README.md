@@ -75,8 +75,11 @@ Two commands do all set-up on a machine (here Debian 13) with the tools
 below on the path:
 
 ```sh
-make demo    # the whole circuit at tt: calibration, then decisions
-make test    # unit tests, then sign-off of every configuration
+make demo       # the whole circuit at tt: calibration, then decisions
+make test       # unit tests, then sign-off of every configuration
+make layout     # the core drawn by Magic into build/layout
+make sweeps     # every transistor bench at every corner
+make datasheet  # the layout picture of the datasheet
 ```
 
 `make demo` builds the logic from source, runs the system testbench at the
@@ -85,9 +88,10 @@ wrong and judged decisions and the power. `make test` runs pytest and then
 `signoff run` on each configuration in `signoff/`, and prints the open
 items of `signoff/pending`.
 
-The project needs ngspice 45 with its `vlnggen` script, Verilator, Python 3
-with numpy and pytest, the SKY130 kit under `$PDK_ROOT` and the `signoff`
-tool. `signoff` judges every row of the specification. Only a last line of
+The project needs ngspice 45 with its `vlnggen` script, Verilator, Magic,
+Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT` and the
+`signoff` tool; `make datasheet` also needs a Python with the `klayout`
+module (`$PYTHON_EXE`). `signoff` judges every row of the specification. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
 is listed in `signoff/pending`, so the design is not signed off yet.
 
@@ -99,8 +103,9 @@ The project is laid out as follows.
 |---|---|
 | `blocks/` | one SPICE subcircuit a file, sizes explained beside each device |
 | `rtl/` | `bs_cal.sv` and its d_cosim wrapper, built by `rtl/cosim.mk` |
+| `layout/` | Magic Tcl scripts of the drawn core (`bs_core.tcl` and its two parts) |
 | `benches/` | ngspice decks and bench scripts |
 | `boltsense/` | measurements (`measure.py`) and the libngspice session |
 | `signoff/` | sign-off configuration, locked limits, `pending` |
-| `tests/` | pytest tests of the measurements |
-| `doc/` | datasheet, design review, failures |
+| `tests/` | pytest tests of the measurements, planted faults in `tests/faults/` |
+| `doc/` | datasheet with its plots and their generator, design review, failures |

@@ -95,46 +95,8 @@ def worst(figures):
 # Trip point
 # ---------------------------------------------------------------------------
 
-def bisect_trip(decide, low, high, resolution, max_steps):
-    low, high = _real("low", low), _real("high", high)
-    resolution = _real("resolution", resolution)
-    if not low < high or resolution <= 0:
-        raise MeasurementError(f"bad bracket {low}..{high} or resolution {resolution}")
-
-    # steps needed
-    needed = 0
-    width = high - low
-    while width > resolution:
-        width /= 2
-        needed += 1
-    if needed > max_steps:
-        raise MeasurementError(f"{needed} steps needed to reach {resolution} over "
-                               f"{low}..{high}, limit {max_steps}")
-
-    # halve the bracket
-    steps = []
-    below, above = low, high
-    for _ in range(needed):
-        x = (below + above) / 2
-        decision = decide(x)
-        if not isinstance(decision, (bool, np.bool_)):
-            raise MeasurementError(f"decision at {x} is {decision!r}, not a bool")
-        steps.append((x, bool(decision)))
-        if decision:
-            above = x
-        else:
-            below = x
-
-    # both ends confirmed
-    decisions = {decision for _, decision in steps}
-    if False not in decisions:
-        raise TripOutOfRange(f"trip point at or below {below} (never decided False)")
-    if True not in decisions:
-        raise TripOutOfRange(f"trip point at or above {above} (never decided True)")
-    return (below + above) / 2, steps
-
-
 def search_trip(decide, low, high, resolution, max_steps, widenings):
+    """Where decide turns True, bisected from low..high; a missed bracket is widened."""
     low, high = _real("low", low), _real("high", high)
     resolution = _real("resolution", resolution)
     if not low < high or resolution <= 0 or high - low <= resolution:

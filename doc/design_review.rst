@@ -158,10 +158,10 @@ it, its severity, the fix, and the test or run that covers it. A cover marked
      - With no mismatch, decisions near zero input alternated at ss_hot and
        ss_cold.
      - medium
-     - Measured with the ``band`` bench at every corner: zero on the
-       schematic without the core's estimated wire loads, at most about
-       0.15 nA with them. The cause is kickback held on LP and LN. The band
-       is far below the residual limit, so no circuit change was made.
+     - Measured with the ``band`` bench at every corner: at most 1.95 nA
+       (ss_hot) on the extracted core, at most about 0.15 nA on the
+       schematic. The cause is kickback held on LP and LN. The band is far
+       below the residual limit, so no circuit change was made.
      - ``band`` run by ``signoff sim`` (datasheet, section 4.4).
    * - DR18
      - The whole CI run was 140 CPU-min before the drawn core, the model,

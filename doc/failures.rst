@@ -145,7 +145,7 @@ codes with residuals of 12.5, 10.1 and 10.5 nA (worked out from the bisected
 trip points, not from a calibration run).
 The copy outputs are now 1.2 % wider than the input diode, which leaves the
 copy within 1 % of the pin current at every corner (``blocks/bs_trim.spice``).
-Together with note 11, the residual on the extracted core is within 22.5 nA
+Together with note 11, the residual on the extracted core came within 22.5 nA
 on eight samples at ss_hot and eight at ss_cold.
 
 13. Trip bench reading a latch still regenerating
@@ -171,6 +171,28 @@ step, and the KLU solver with only the probed vectors saved. They took the
 bench to 75.0 CPU-min on the schematic. The calibration transient alone is
 about 59 of those minutes, and ngspice holds trtol at 1 with XSPICE devices
 present, so ``.options trtol`` and ``xtrtol`` left its 30657 points
-unchanged. On the extracted core a run takes about 2.6 CPU-min. The target is
-missed; the CPU table of the datasheet gives the bench's share of the whole
-run (``benches/calib.py``, ``benches/tripbench.py``).
+unchanged. On the extracted core the 32 runs took 83.7 CPU-min in the whole
+run, 2.6 CPU-min a run. The target is missed; the CPU table of the datasheet
+gives the bench's share of the whole run (``benches/calib.py``, ``benches/tripbench.py``).
+
+15. Offset before trim past the trim range at ff_cold
+=====================================================
+
+After notes 11 and 12, the whole run on the extracted core calibrated sample 3
+at ff_cold to code 62 with a residual of 171.5 nA, because its offset before
+trim was 701.6 nA against a trim range of 552 nA. The offset before trim of a
+sample scaled with the inverse of the transimpedance over the corners
+(198 nA at ss_hot, 702 nA at ff_cold for that sample), so it was a voltage
+offset after the Wilson stages. Trim bisections of that sample's extracted
+netlist with one group of devices enlarged at the same W/L gave 396 nA with
+the latch's input pair at four times the area, 673 nA with the
+preamplifier's input pair at four times the area, 706 nA with the
+preamplifier's loads at four times the area, and 205 nA with the latch's input
+pair and cross-coupled NMOS pair both at four times the area: the latch's
+mismatch dominated. The latch's input pair now has l=0.6 and its
+cross-coupled NMOS pair l=0.3 at the same widths, which the drawn latch takes
+without moving its other devices. On that netlist the change gave 401 nA, and
+the delay at ss_cold rose from 0.995 to 1.164 ns. In the whole run that
+followed, with its own mismatch draws, the widest offset before trim is
+521.9 nA at ff_cold, which leaves 4.2 nA of the range (``blocks/bs_latch.spice``,
+``layout/latch.tcl``).

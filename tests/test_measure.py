@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boltsense.measure import (MeasurementError, TripOutOfRange, bandwidth, bisect_trip,
-                               clock_to_output, crossings, group_delay, input_referred_rms,
+from boltsense.measure import (MeasurementError, TripOutOfRange, bandwidth, clock_to_output,
+                               crossings, group_delay, input_referred_rms,
                                integrated_rms, read_prints, read_wrdata, search_trip, worst)
 
 CASES = Path(__file__).parent / "cases"
@@ -87,35 +87,6 @@ def step_at(trip, calls):
         calls.append(x)
         return x > trip
     return decide
-
-
-@pytest.mark.parametrize("trip", [137.3e-9, -402.0e-9])
-def test_bisection_finds_step(trip):
-    calls = []
-    found, steps = bisect_trip(step_at(trip, calls), -600e-9, 600e-9, 1e-9, 12)
-    assert found == pytest.approx(trip, abs=1e-9)
-    assert len(calls) <= 12
-    assert [x for x, _ in steps] == calls
-
-
-@pytest.mark.parametrize("trip", [700e-9, -700e-9])
-def test_step_outside_range(trip):
-    with pytest.raises(TripOutOfRange):
-        bisect_trip(step_at(trip, []), -600e-9, 600e-9, 1e-9, 12)
-
-
-def test_bisection_limits():
-    with pytest.raises(TripOutOfRange):
-        bisect_trip(lambda x: True, -600e-9, 600e-9, 1e-9, 12)
-    with pytest.raises(MeasurementError):
-        bisect_trip(step_at(0, []), -600e-9, 600e-9, 1e-9, 10)
-    with pytest.raises(MeasurementError):
-        bisect_trip(lambda x: None, -600e-9, 600e-9, 1e-9, 12)
-
-    def crashing(x):
-        raise RuntimeError("simulation failed")
-    with pytest.raises(RuntimeError):
-        bisect_trip(crashing, -600e-9, 600e-9, 1e-9, 12)
 
 
 @pytest.mark.parametrize("trip", [13.7e-9, -21.2e-9])

@@ -15,8 +15,8 @@ carries only the remaining 2.2 uA, so its transconductance falls and the
 transimpedance rises, by the current ratio of about 2.7 to first order, over a
 plain diode load. A clamp keeps about 0.5 uA in the load when the input falls
 below the bleed, so the stage does not slew back from VDD after IIN = 0. The
-decisions are correct again within 14 cycles of an overload at every corner
-(datasheet, section 4).
+decisions are correct again within 15 cycles of an overload at every corner
+(datasheet, section 4.1).
 
 ## 1. Block diagram
 
@@ -37,37 +37,50 @@ The analog part is the SPICE subcircuit `boltsense`; the calibration logic
 
 ## 2. Results
 
-The table below gives each row of the specification with its limit and the
-worst figure over the corners that the row names. Every figure comes from the
-schematic (first-cut transistors with estimated wire loads; nothing is drawn
-yet), from the whole `signoff run signoff/boltsense.toml -j 8` that `.ci/run`
-made on a clean clone of the commit that carries this table, whose verdict was
-SIGNOFF OPEN. A row marked pending stands in
-`signoff/pending` with its reason. The core is not drawn yet, so the delay rows
-are met on the schematic only and the specification asks for the extracted
-core.
+The table below gives each row of the specification, and the project's own
+rows, with its limit and the worst figure over the corners that the row names.
+The figures come from the whole runs of `signoff run signoff/boltsense.toml
+-j 8` (verdict SIGNOFF OPEN) and `signoff run signoff/core.toml -j 8`
+(verdict SIGNOFF PASS) on the design of the commit that carries this table.
+"Extracted" means that the bench simulated the core (Wilson pair,
+preamplifier and latch) from its drawn and extracted layout, with the trim
+DAC, bias and buffers on their schematics. A row marked pending stands in
+`signoff/pending` with its reason.
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| function_tt: wrong decisions after DONE, tt | 0 | 0 of 108 | tt | met | schematic |
-| function: wrong decisions after DONE | 0 | 0 of 108 | all four | met | schematic |
-| code_frozen: trim code changes after DONE | 0 | 0 | all four | met | schematic |
-| power: after calibration, 250 MHz | 0.6 mW | 0.2035 mW | tt | met | schematic |
-| delay: 0.1 uA overdrive, 250 MHz | 1.8 ns | 0.734 ns | ss_hot | met, core not yet extracted | schematic |
-| delay_500 (stretch): 500 MHz | 0.9 ns | 0.520 ns | tt | met, core not yet extracted | schematic |
-| residual_offset: after calibration, 8 samples a corner | 25 nA | 18.46 nA | tt, sample 2 | met | schematic |
-| pretrim_offset (reported) | none | -434.6 to 338.6 nA | all four | reported | schematic |
-| pretrim_in_range: headroom on the offset's side | 0 nA | 146.8 nA | ff_cold, sample 5 | met | schematic |
-| cal_cycles: reset release to DONE | 100 | 97 | all four | met | schematic |
-| trim_range: smaller direction | 500 nA | 525.1 nA | ss_hot | met | schematic |
-| noise: 1 kHz to 1 GHz, estimate from .noise | 80 nA | 29.5 nA | tt | met | schematic |
-| noise_40 (stretch) | 40 nA | 29.5 nA | tt | met | schematic |
-| wilson_stability: worse PARK state | 60 deg | 69.3 deg | ff_cold | met | schematic |
+| function_tt: wrong decisions after DONE, tt | 0 | 0 of 108 | tt | met | extracted |
+| function: wrong decisions after DONE | 0 | 0 of 108 | all four | met | extracted |
+| code_frozen: trim code changes after DONE | 0 | 0 | all four | met | extracted |
+| power: after calibration, 250 MHz | 0.6 mW | 0.2234 mW | tt | met | extracted |
+| delay: 0.1 uA overdrive, 250 MHz | 1.8 ns | 1.150 ns | ss_cold | met | extracted |
+| core_delay (core sign-off): the same row on the drawn core | 1.8 ns | 1.160 ns | ss_cold | met | extracted |
+| delay_500 (stretch): 500 MHz | 0.9 ns | 0.805 ns | tt | met | extracted |
+| residual_offset: after calibration, 8 samples a corner | 25 nA | 19.5 nA | ff_cold, sample 2 | met | extracted |
+| pretrim_offset (reported) | none | -163.6 to 521.9 nA | all four | reported | extracted |
+| pretrim_in_range: headroom on the offset's side | 0 nA | 4.2 nA | ff_cold, sample 5 | met | extracted |
+| cal_cycles: reset release to DONE | 100 | 97 | all four | met | extracted |
+| trim_range: smaller direction | 500 nA | 525.0 nA | ss_hot | met | extracted |
+| noise: 1 kHz to 1 GHz, estimate from .noise | 80 nA | 24.9 nA (schematic 32.7 nA) | tt | met | extracted |
+| noise_40 (stretch) | 40 nA | 24.9 nA (schematic 32.7 nA) | tt | met | extracted |
+| wilson_stability: worse PARK state | 60 deg | 69.5 deg | ff_cold | met | extracted |
 | model_delay: model against extracted core | 20 % | none | | pending, no model yet | |
 | logic_bench: self-checking bench of bs_cal | 0 | none | | pending, not written yet | |
 | logic_reset: unknowns after reset, Icarus | 0 | none | | pending, not written yet | |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | none | | pending, flow not run yet | |
-| copy_turn_on (project row): copy settling after PARK rises, 8 samples a corner | 20 us | 10.80 us | ss_hot, sample 2 | met | schematic |
+| copy_turn_on (project row): copy settling after PARK rises, 8 samples a corner | 20 us | 10.79 us | ss_hot, sample 8 | met | extracted |
+| trim_range_ff_hot_low (project row): ff, 85 C, 1.62 V | 500 nA | 527.1 nA | ff_cold at 85 C, 1.62 V | met | extracted |
+| settle_cycles (project row): after a step of 3 uA or less | 13 | 11 | ss_hot | met | extracted |
+| recovery_cycles (project row): after an overload | 16 | 15 | ss_hot | met | extracted |
+
+The specification sets noise on the schematic; the configuration judges it on
+the extracted core, and the schematic's figure from `signoff sim` is given
+beside it. The core's layout passes DRC in the kit's KLayout deck and Magic's
+full rules and matches its schematic in LVS. The planted faults
+`trim_msb_complement` (a copied inverter line in `bs_trim`, caught by
+trim_range) and `core_nb_via` (a missing via in the core's layout, caught by
+LVS) are both caught. The smallest margin is that of pretrim_in_range at
+ff_cold (datasheet, section 4.1).
 
 ## 3. Use
 

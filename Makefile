@@ -65,7 +65,7 @@ signoff: cosim layout
 # Sweeps: every bench at every corner of the specification
 # ---------------------------------------------------------------------------
 sweeps: cosim layout
-	$(SIGNOFF) sim signoff/boltsense.toml system delay noise stability \
+	$(SIGNOFF) sim signoff/boltsense.toml system delay noise stability frontend band \
 	    --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/sweeps
 
 # ---------------------------------------------------------------------------

@@ -82,6 +82,14 @@ trim_range) and `core_nb_via` (a missing via in the core's layout, caught by
 LVS) are both caught. The smallest margin is that of pretrim_in_range at
 ff_cold (datasheet, section 4.1).
 
+signoff's own table of the whole run (`build/signoff/boltsense/spec/table.md`)
+words the status of every met row "met on the schematic", the extracted rows
+too. The netlist that it simulated for `bs_core` in that run is the one that
+it extracted, `build/signoff/boltsense/netlists/bs_core.spice`, which opens
+with "bs_core, extracted by Magic"; the column "From" above follows that
+netlist, and the delay on the schematic beside it (datasheet, section 4.2)
+comes from `signoff sim ... --schematic`.
+
 ## 3. Use
 
 Two commands do all set-up on a machine (here Debian 13) with the tools

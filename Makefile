@@ -4,10 +4,10 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := signoff/boltsense.toml signoff/core.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all setup demo test pytest signoff sweeps datasheet layout clean
+.PHONY: all setup demo test pytest signoff sweeps crossings datasheet layout clean
 
 all: cosim layout
 
@@ -45,7 +45,7 @@ demo: setup cosim layout
 	$(SIGNOFF) sim signoff/boltsense.toml system --corner tt
 
 # ---------------------------------------------------------------------------
-# Test: unit tests, then sign-off of every configuration
+# Test: unit tests, then sign-off of both configurations
 # ---------------------------------------------------------------------------
 test: setup cosim layout pytest signoff
 
@@ -67,6 +67,14 @@ signoff: cosim layout
 sweeps: cosim layout
 	$(SIGNOFF) sim signoff/boltsense.toml system delay noise stability frontend band \
 	    --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/sweeps
+
+# ---------------------------------------------------------------------------
+# Crossings: the shortest bench of each block at the crossings that the
+# specification's ranges allow beyond its corners (datasheet, section 4.3)
+# ---------------------------------------------------------------------------
+crossings: layout
+	$(SIGNOFF) sim signoff/crossings.toml stability noise trim delay \
+	    --corner ff_hot_low,ss_hot_low_rc,ff_cold_high_rc -j $(JOBS) --out build/crossings
 
 # ---------------------------------------------------------------------------
 # Datasheet plots, committed beside their generators

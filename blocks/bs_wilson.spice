@@ -27,8 +27,13 @@ XMFS  G     NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58  
 XMBA  OUT   PBL   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2.5  l=4   ad=0.725 as=0.725 pd=5.58   ps=5.58    $ 3.8 uA, 0.63 of the branch, in two fingers; 20 um2 for 35 nA
 XMBB  OUT   PBL   VDD   VDD   sky130_fd_pr__pfet_01v8     w=2.5  l=4   ad=0.725 as=0.725 pd=5.58   ps=5.58
 
-* Clamp: replica of the load at 0.3 uA, and a pair that sinks from OUT above it
-XMLR  DR    GR    VDD   VDD   sky130_fd_pr__pfet_01v8     w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ same as XML
+* Clamp: replica of the load at 0.3 uA, and a pair that sinks from OUT above it.
+* The replica is one device of w=4. The load's two fingers of w=2 carry 1.4
+* times its current at the same gate voltage in the kit's models (0.41 to
+* 0.42 against 0.30 uA at tt, ss and ff, 27 C), so the clamp holds the load
+* near 0.4 uA, a fifth of its 2.2 uA; the recovery rows were measured with
+* this replica.
+XMLR  DR    GR    VDD   VDD   sky130_fd_pr__pfet_01v8     w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ load's area in one device
 XMFR  VDD   DR    GR    VSS   sky130_fd_pr__nfet_01v8     w=2    l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ same as XMF
 XMFRS GR    NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ same as XMFS
 XMRS  DR    NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=8   ad=0.122 as=0.122 pd=1.42   ps=1.42    $ about 0.3 uA sets the clamp level

@@ -164,18 +164,24 @@ ff_cold       0.413 ns      0.587 ns      42 %
 At 500 MHz the delay at tt is 0.805 ns on the extracted core. The drawn
 latch's wiring (4.5 fF on XP and XN, 10.2 fF on LP and LN, 6.4 fF on CK, against
 2, 3 and 3 fF estimated on the schematic) accounts for most of the increase.
-Scratch runs of the first drawn latch part alone, with one group of wiring
-removed at a time at ss_cold, put about 250 ps on the XN and XP crossing,
-170 ps on LP and LN and 90 ps on QP and QN.
+Scratch runs while the latch was drawn, of its first drawn part alone with
+one group of wiring removed at a time at ss_cold, put about 250 ps on the XN
+and XP crossing, 170 ps on LP and LN and 90 ps on QP and QN. Their decks were
+not kept, and they were not repeated on the final layout, so these shares are
+estimates.
 
 4.3 Crossings
 -------------
 
 The specification's ranges allow combinations that its four corners do not
-cover. The shortest testbench of each block was run once at those crossings
-on the extracted core, with ``signoff sim`` on a configuration that adds the
-crossings as corners (not part of CI). Slow and cold (ss, -20 C, 1.62 V) is the
-``ss_cold`` corner itself and is judged in every CI run. The table below gives
+cover. The shortest testbench of each block was run at those crossings on the
+extracted core by ``make crossings``: ``signoff sim`` of the stability,
+noise, trim and delay testbenches on ``signoff/crossings.toml``, which adds
+the crossings as three corners (fast-hot-low with low res and cap) to the
+whole comparator's configuration and is not part of CI. Its run on the
+design of the commit that carries this datasheet gave the figures below.
+Slow and cold (ss, -20 C, 1.62 V) is the ``ss_cold`` corner itself and is
+judged in every CI run. The table below gives
 the figures at the other crossings beside the corners that they are compared
 with. PM is the Wilson loop's phase margin in the worse PARK state, noise the
 estimate of section 4.5, and the delay is at 0.1 uA and 250 MHz.

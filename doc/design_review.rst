@@ -198,3 +198,24 @@ it, its severity, the fix, and the test or run that covers it. A cover marked
        ``ff_cold`` with temperature and supply moved. The passive crossings
        were shown once to change nothing.
      - That row; the crossings table of the datasheet, section 4.3.
+   * - DR22
+     - The clamp's replica ``XMLR`` of ``bs_wilson`` is one pfet of w=4,
+       while the load it copies is drawn and listed as two fingers of w=2,
+       which carry 1.4 times its current at the same gate voltage; the
+       comment still called it the load's twin.
+     - low
+     - The clamp now holds the load near 0.4 uA instead of 0.3 uA, a fifth
+       of its 2.2 uA, and the recovery rows hold with it, so the replica
+       was kept and its comment gives the ratio (bolt-sense: failures,
+       section 16).
+     - Operating points of both forms at tt, ss and ff (scratch decks);
+       recovery_cycles at every corner on the extracted core.
+   * - DR23
+     - The crossings table of the datasheet came from a configuration that
+       was not committed, and ``make test`` ran every configuration found
+       in ``signoff/``.
+     - medium
+     - ``signoff/crossings.toml`` and ``make crossings`` are committed, and
+       ``make test`` names its two configurations.
+     - ``make crossings`` on the design of this commit gave the figures of
+       the datasheet, section 4.3; ``.ci/run``.

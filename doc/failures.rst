@@ -196,3 +196,15 @@ the delay at ss_cold rose from 0.995 to 1.164 ns. In the whole run that
 followed, with its own mismatch draws, the widest offset before trim is
 521.9 nA at ff_cold, which leaves 4.2 nA of the range (``blocks/bs_latch.spice``,
 ``layout/latch.tcl``).
+
+16. Clamp replica left single when the load was drawn in fingers
+================================================================
+
+Note 11 split the Wilson stage's load into two fingers of w=2 to match the
+drawing, but the clamp's replica ``XMLR``, drawn and listed as one pfet of
+w=4, was left as it was. An operating point of both forms at the replica's
+0.3 uA gave 0.41 to 0.42 uA through the two fingers at tt, ss and ff (27 C),
+so the clamp engages with about 0.4 uA in the load instead of 0.3 uA. That
+is still a fifth of the load's 2.2 uA, and recovery_cycles (15 at ss_hot on
+the extracted core, limit 16) was measured with it, so the replica was kept
+and its comment now gives the ratio (``blocks/bs_wilson.spice``).

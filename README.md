@@ -84,7 +84,7 @@ ff_cold (datasheet, section 4.1).
 
 signoff's own table of the whole run (`build/signoff/boltsense/spec/table.md`)
 words the status of every met row "met on the schematic", the extracted rows
-too. The netlist that it simulated for `bs_core` in that run is the one that
+too, and its `values.csv` gives "schematic" as every value's netlist. The netlist that it simulated for `bs_core` in that run is the one that
 it extracted, `build/signoff/boltsense/netlists/bs_core.spice`, which opens
 with "bs_core, extracted by Magic"; the column "From" above follows that
 netlist, and the delay on the schematic beside it (datasheet, section 4.2)
@@ -97,17 +97,20 @@ below on the path:
 
 ```sh
 make demo       # the whole circuit at tt: calibration, then decisions
-make test       # unit tests, then sign-off of every configuration
+make test       # unit tests, then sign-off of both configurations
 make layout     # the core drawn by Magic into build/layout
 make sweeps     # every transistor bench at every corner
+make crossings  # the shortest benches at the crossings beyond the corners
 make datasheet  # the layout picture of the datasheet
 ```
 
 `make demo` builds the logic from source, runs the system testbench at the
 typical corner and prints the trim code, the number of cycles to DONE, the
 wrong and judged decisions and the power. `make test` runs pytest and then
-`signoff run` on each configuration in `signoff/`, and prints the open
-items of `signoff/pending`.
+`signoff run` on `signoff/boltsense.toml` and `signoff/core.toml`, and
+prints the open items of `signoff/pending`. `signoff/crossings.toml` adds
+three corners to the whole comparator's configuration for `make crossings`
+alone (datasheet, section 4.3); `make test` does not run it.
 
 The project needs ngspice 45 with its `vlnggen` script, Verilator, Magic,
 Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT` and the
@@ -127,6 +130,6 @@ The project is laid out as follows.
 | `layout/` | Magic Tcl scripts of the drawn core (`bs_core.tcl` and its two parts) |
 | `benches/` | ngspice decks and bench scripts |
 | `boltsense/` | measurements (`measure.py`) and the libngspice session |
-| `signoff/` | sign-off configuration, locked limits, `pending` |
+| `signoff/` | sign-off configurations (whole comparator, drawn core, crossings), copies of the locked limits, `pending` |
 | `tests/` | pytest tests of the measurements, planted faults in `tests/faults/` |
 | `doc/` | datasheet with its plots and their generator, design review, failures |

@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/boltsense.toml signoff/core.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all setup demo test pytest signoff sweeps crossings datasheet layout clean
+.PHONY: all setup demo test pytest signoff sweeps crossings datasheet records layout clean
 
 all: cosim layout
 
@@ -36,7 +36,7 @@ $(LAYOUT_DIR)/bs_core.gds: $(LAYOUT_SOURCES)
 # Python packages that the project imports
 # ---------------------------------------------------------------------------
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest cocotb
 
 # ---------------------------------------------------------------------------
 # Demo: the whole circuit at typical
@@ -80,9 +80,17 @@ crossings: layout
 # Datasheet plots, committed beside their generators
 # ---------------------------------------------------------------------------
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+RUN            ?= build/signoff/boltsense
 
-datasheet: layout
+datasheet: layout records
 	$(KLAYOUT_PYTHON) doc/plot_layout.py $(LAYOUT_DIR)/bs_core.gds doc/plots/bs_core_layout.png
+
+# Records too long for CI: the model's error rate against input difference
+# and its residual after calibration over many draws, with the delay and trim
+# curves, all from the block runs of a whole sign-off run in $(RUN)
+records:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plot_curves.py $(RUN) doc/plots
 
 clean:
 	rm -rf build

@@ -43,7 +43,8 @@ Cb    ib    0    0.2p
 
 Vlo   lo    0  0
 Vhi   hi    0  {vdd}
-Xbp   lo 0 0 vdig vdig park sky130_fd_sc_hd__buf_2
+Vpk   pk    0  0
+Xbp   pk 0 0 vdig vdig park sky130_fd_sc_hd__buf_2
 Xb0   lo 0 0 vdig vdig t0   sky130_fd_sc_hd__buf_2
 Xb1   lo 0 0 vdig vdig t1   sky130_fd_sc_hd__buf_2
 Xb2   lo 0 0 vdig vdig t2   sky130_fd_sc_hd__buf_2
@@ -148,6 +149,17 @@ def unit_current(session):
     return sum(units) / len(units)
 
 
+def pin_voltages(session, vdd):
+    """V(IIN), V(IREF) and V(IB) with PARK low and high, for the sources' compliance."""
+    pins = {}
+    for state, level in (("run", 0.0), ("park", vdd)):
+        session.command(f"alter vpk dc = {level}")
+        session.command("op")
+        pins.update({f"{pin}_{state}": float(session.vector(pin)[0]) for pin in ("iin", "iref", "ib")})
+    session.command("alter vpk dc = 0")
+    return pins
+
+
 def delays(session, env):
     """Clock-to-OUTP delay and settled overdrive at each timed edge."""
     vdd = float(env["vdd"])
@@ -189,11 +201,14 @@ def main():
     with Session(f"{env['dir']}/model.log") as session:
         gain, noise = small_signal(session, env)
         unit = unit_current(session)
+        pins = pin_voltages(session, vdd)
         measured = delays(session, env)
 
     print(f"gain_kohm = {gain / 1e3:.3f}")
     print(f"noise_rms_na = {noise * 1e9:.3f}")
     print(f"iu_na = {unit * 1e9:.4f}")
+    for name, volts in pins.items():
+        print(f"pin_{name}_v = {volts:.4f}")
 
     errors = {}
     for direction in ("rise", "fall"):

@@ -208,3 +208,30 @@ so the clamp engages with about 0.4 uA in the load instead of 0.3 uA. That
 is still a fifth of the load's 2.2 uA, and recovery_cycles (15 at ss_hot on
 the extracted core, limit 16) was measured with it, so the replica was kept
 and its comment now gives the ratio (``blocks/bs_wilson.spice``).
+
+17. Reset test counting every instant as unknown
+================================================
+
+The first reset test of ``bs_cal`` in Icarus 13 reported every output unknown
+at every instant, with all bits known in the waveform. Icarus returns 1 from
+``$isunknown`` of a concatenation even when every bit is known. The test now
+compares the XOR reduction of the outputs with ``1'bx`` instead
+(``tests/logic/reset_tb.sv``).
+
+18. Reset that no flop saw with the clock stopped
+=================================================
+
+With RST_N driven low by a declaration initializer, the copy of ``bs_cal``
+whose clock stays stopped kept every output unknown through the whole run.
+The initializer gives the flops no falling edge, so their asynchronous reset
+never fired, which no real power-up does. RST_N is now driven from an initial
+block, so it falls at time zero from unknown (``tests/logic/reset_tb.sv``).
+
+19. Comparator deciding on an unknown trim code
+===============================================
+
+The reset test's comparator first turned TRIM into a real number before
+deciding on it, and an unknown code converts to 0, so it gave clean decisions
+from a DAC state that the logic had not set and could hide an unknown that
+the search would otherwise spread. It now drives DEC unknown in reset, after
+DONE and whenever PARK or TRIM is unknown (``tests/logic/reset_tb.sv``).

@@ -39,15 +39,18 @@ def _phi(x):
 # Offset before trim
 # ---------------------------------------------------------------------------
 
-def offset_spread(offsets):
-    """Mean and sample sigma of the offsets before trim, A."""
+def offset_spread(offsets, centre=None):
+    """Mean and sigma of the offsets before trim, A; about a known centre if one is given."""
     try:
         values = np.asarray(offsets, dtype=float)
     except (TypeError, ValueError) as error:
         raise ModelError(f"offsets are not numeric ({error})") from error
     if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
         raise ModelError("need at least two finite offsets")
-    return float(np.mean(values)), float(np.std(values, ddof=1))
+    if centre is None:
+        return float(np.mean(values)), float(np.std(values, ddof=1))
+    centre = _real("centre", centre)
+    return centre, float(np.sqrt(np.mean((values - centre) ** 2)))
 
 
 # ---------------------------------------------------------------------------

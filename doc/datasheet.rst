@@ -15,18 +15,29 @@ until the next edge. OUTP is high when IIN is larger. The input offset is
 trimmed at power-up by a 6-bit current DAC under a successive-approximation
 search, which ends with DONE asserted and the trim code frozen. It is built on
 SKY130 with ``nfet_01v8``, ``nfet_01v8_lvt`` and ``pfet_01v8`` for 1.62 to
-1.98 V and -20 to 85 C, clocked at 250 MHz.
+1.98 V and -20 to 85 C, clocked at 250 MHz, for the current-mode flash slices
+of an ultrasound receive channel (flash LSB about 0.75 uA).
+
+Each input current is sunk by a modified Wilson stage, whose PMOS diode load
+is relieved by a constant bleed of 0.63 of the branch current, so the load's
+transconductance falls and the transimpedance rises about 2.7 times. A
+low-gain preamplifier keeps the latch's kickback off the Wilson outputs, and a
+StrongARM latch with a NAND SR stage decides.
 
 The analog part is the subcircuit ``boltsense`` (``blocks/boltsense.spice``);
 the calibration logic is the SystemVerilog module ``bs_cal``
-(``rtl/bs_cal.sv``). The core (two Wilson stages, preamplifier and latch) is
-drawn in Magic, and every transistor figure below comes from benches that
-simulate the core from its extracted layout (capacitance only), with the trim
-DAC, bias and buffers on their schematics, unless the figure says
-"schematic".
+(``rtl/bs_cal.sv``), mapped to ``sky130_fd_sc_hd``. The core (two Wilson
+stages, preamplifier and latch) is drawn in Magic, and every transistor
+figure below comes from benches that simulate the core from its extracted
+layout (capacitance only), with the trim DAC, bias and buffers on their
+schematics, unless the figure says "schematic". Figures marked "model" come
+from the Python model of section 6.
 
 2. Ports
 ========
+
+2.1 Analog part
+---------------
 
 The ports of ``boltsense`` are listed below in netlist order.
 
@@ -34,15 +45,42 @@ The ports of ``boltsense`` are listed below in netlist order.
 Port       Dir     Function
 =========  ======  ==========================================================
 VDD, VSS   supply  1.62 to 1.98 V
-IIN        in      signal current, sunk, about 6 uA
+IIN        in      signal current, sunk, 0 to 12 uA, about 6 uA at the trip
 IREF       in      reference current, sunk, about 6 uA
 IB         in      bias current, sunk, 6 uA
-CLK        in      decision clock, rising edge active
+CLK        in      decision clock, rising edge active, CMOS levels
 PARK       in      from ``bs_cal``: inputs parked on the copy mirror
 T0 to T5   in      from ``bs_cal``: trim code
-OUTP       out     decision, high when IIN > IREF
+OUTP       out     decision, high when IIN > IREF, rail to rail
 OUTN       out     complement of OUTP
 =========  ======  ==========================================================
+
+The three current inputs flow into the pins from PMOS sources. The table
+below gives the pin voltages with 6 uA on each pin, so that the designer of
+those sources knows the compliance they need. The figures are operating
+points of the ``model`` testbench (TRIM at 100000) in the whole run of
+section 9, with PARK low (decisions) and PARK high (calibration).
+
+==============================  =====  ======  =======  =======
+Pin, PARK state                 tt     ss_hot  ss_cold  ff_cold
+==============================  =====  ======  =======  =======
+VDD, V                          1.80   1.62    1.62     1.98
+V(IIN), PARK low, V             1.043  1.025   1.139    1.054
+V(IREF), PARK low, V            1.042  1.024   1.139    1.054
+V(IIN), PARK high, V            1.045  1.025   1.139    1.058
+V(IREF), PARK high, V           1.045  1.025   1.139    1.058
+V(IB), V                        0.781  0.784   0.817    0.777
+Smallest VDD - V(IIN, IREF), V  0.755  0.595   0.481    0.922
+VDD - V(IB), V                  1.019  0.836   0.803    1.203
+==============================  =====  ======  =======  =======
+
+A source needs its output transistor in saturation at the pin voltage, so
+the smallest drop from VDD above is the headroom that it has, 0.48 V for IIN
+and IREF and 0.80 V for IB, both at ss_cold. The pin voltages at other
+currents, such as the overloads of section 3.2, were not measured.
+
+2.2 Calibration logic
+---------------------
 
 The ports of ``bs_cal`` are listed below.
 
@@ -63,44 +101,204 @@ trim[5:0]  out     to T5 to T0, frozen while done is asserted
 3.1 Calibration
 ---------------
 
-PARK is asserted as soon as RST_N falls. IIN is then steered to a dump and
-IREF to the input of a copy mirror, whose two matched outputs feed both
-Wilson stages, and TRIM is held at 100000. The copy outputs are 1.2 % wider
-than the copy's input diode, so that the copy current stays within 1 % of the
-pin current at every corner (bolt-sense: failures, section 12). The copy
-mirror's gate must settle before the search starts, so RST_N must stay low for
-at least 20 us. The copy current settles to 1 %, and PA - PB to 1 nA, within
-9.2 to 10.8 us after PARK rises (testbench ``copy_turnon``, eight mismatch
-samples at each of the four corners).
+PARK is asserted as soon as RST_N falls, without a clock edge. IIN is then
+steered to a dump and IREF to the input of a copy mirror, whose two matched
+outputs feed both Wilson stages, and TRIM is held at 100000. The copy outputs
+are 1.2 % wider than the copy's input diode, so that the copy current stays
+within 1 % of the pin current at every corner (bolt-sense: failures, section
+12). The copy mirror's gate must settle before the search starts, so RST_N
+must stay low for at least 20 us. The copy current settles to 1 %, and PA -
+PB to 1 nA, within 9.2 to 10.8 us after PARK rises (testbench
+``copy_turnon``, eight mismatch samples at each of the four corners).
 
 After the synchronised release of RST_N the search runs from code 100000. A
 bit settles for 2, 10, 8, 6, 5 and 4 cycles (bits 5 to 0), then eight
 decisions are taken. Five or more decisions for IIN larger clear the trial
-bit. PARK falls after the last bit, and DONE rises 10 cycles later, 97 clock
-cycles after the release of RST_N. A new reset takes DONE low first.
+bit, and four or fewer keep it. One DAC unit sits on AREF while PARK is
+asserted, so the search ends within one unit of the offset on either side.
+PARK falls after the last bit, and DONE rises 10 cycles later, 97 clock
+cycles after the release of RST_N.
 
 3.2 Decisions
 -------------
 
 OUTP and OUTN are valid only while DONE is asserted. The NAND SR stage holds
-each decision for the whole cycle. The input nodes of the Wilson stages settle
-slowly against the clock, so a decision is correct only some cycles after an
-input step. After a step from a difference of 3 uA or less the decisions are
-correct within the settling cycles of the table in section 4.1, and after an
-overload (IIN = 0 or 12 uA) within the recovery cycles. Near the trip point a
-continuously clocked comparator follows the sign of its input down to the
-decision band of section 4.4.
+each decision for the whole cycle, and the logic samples OUTP on the next
+rising edge. The input nodes of the Wilson stages settle slowly against the
+clock, so a decision is correct only some cycles after an input step. After a
+step from a difference of 3 uA or less the decisions are correct within the
+settling cycles of the table in section 5.1, and after an overload (IIN = 0
+or 12 uA) within the recovery cycles. Near the trip point a continuously
+clocked comparator follows the sign of its input down to the decision band of
+section 5.7. Noise makes a decision on a small difference wrong at the rate
+of section 5.4.
 
-4. Characteristics
+3.3 Reset
+---------
+
+A new reset recalibrates. DONE falls and PARK rises as soon as RST_N falls,
+and the trim code returns to 100000. RST_N must again stay low for 20 us.
+From power-up the outputs of ``bs_cal`` are known within the reset pulse,
+with or without a running clock (section 7).
+
+4. Specification
+================
+
+The table below gives each row of the specification with its limit, the
+worst figure over the corners that the row names, that corner, and the
+netlist that gave it. Stretch rows are marked. Every figure comes from the
+whole run of section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 20 20 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - From
+   * - function_tt: wrong decisions after DONE, typical
+     - 0
+     - 0 of 108
+     - tt
+     - extracted
+   * - function: wrong decisions after DONE for 0.1 uA or more
+     - 0
+     - 0 of 108
+     - every corner
+     - extracted
+   * - code_frozen: trim code changes after DONE
+     - 0
+     - 0
+     - every corner
+     - extracted
+   * - power: after calibration, 1.8 V, 27 C, 250 MHz
+     - 0.6 mW
+     - 0.2234 mW
+     - tt
+     - extracted
+   * - delay: clock to output, 0.1 uA, 250 MHz
+     - 1.8 ns
+     - 1.150 ns
+     - ss_cold
+     - extracted
+   * - delay_500 (stretch): the same at 500 MHz
+     - 0.9 ns
+     - 0.805 ns
+     - tt
+     - extracted
+   * - residual_offset: after calibration, noiseless, 8 samples a corner
+     - 25 nA
+     - 19.5 nA
+     - ff_cold, sample 2
+     - extracted
+   * - pretrim_offset (reported): offset before trim
+     - none
+     - -163.6 to 521.9 nA
+     - ss_cold s7, ff_cold s5
+     - extracted
+   * - pretrim_in_range: trim range on the offset's side less the offset
+     - 0 nA
+     - 4.2 nA
+     - ff_cold, sample 5
+     - extracted
+   * - cal_cycles: reset release to DONE
+     - 100
+     - 97
+     - every sample
+     - extracted
+   * - trim_range: smaller direction
+     - 500 nA
+     - 525.0 nA
+     - ss_hot
+     - extracted
+   * - noise: 1 kHz to 1 GHz, estimate from .noise
+     - 80 nA
+     - 24.9 nA (schematic 32.7 nA)
+     - tt
+     - extracted
+   * - noise_40 (stretch)
+     - 40 nA
+     - 24.9 nA (schematic 32.7 nA)
+     - tt
+     - extracted
+   * - wilson_stability: phase margin, worse PARK state
+     - 60 deg
+     - 69.5 deg
+     - ff_cold
+     - extracted
+   * - model_delay: model's delay at 0.1 uA against the transistors
+     - 20 %
+     - 9.96 %
+     - ss_cold
+     - model against extracted
+   * - logic_bench: failed checks around the model
+     - 0
+     - 0 of 510
+     - none (logic)
+     - RTL, Icarus
+   * - logic_reset: unknown outputs after reset
+     - 0
+     - 0 of 1900 instants
+     - none (logic)
+     - RTL, Icarus
+   * - flow_violations: routing, DRC and antenna
+     - 0
+     - 0
+     - flow's own
+     - routed
+   * - flow_slack_slow: worst setup and hold slack, 5 % derate
+     - 0 ns
+     - 0.164 ns (hold)
+     - ss, 100 C, 1.60 V
+     - routed, extracted
+   * - flow_slack_fast: worst setup and hold slack, 5 % derate
+     - 0 ns
+     - 0.093 ns (hold)
+     - ff, -40 C, 1.95 V
+     - routed, extracted
+   * - core_delay (core sign-off): delay on the drawn core
+     - 1.8 ns
+     - 1.160 ns
+     - ss_cold
+     - extracted
+   * - copy_turn_on (project row): copy settling after PARK rises
+     - 20 us
+     - 10.79 us
+     - ss_hot, sample 8
+     - extracted
+   * - trim_range_ff_hot_low (project row): ff, 85 C, 1.62 V
+     - 500 nA
+     - 527.1 nA
+     - ff_cold at 85 C, 1.62 V
+     - extracted
+   * - settle_cycles (project row): after a step of 3 uA or less
+     - 13
+     - 11
+     - ss_hot
+     - extracted
+   * - recovery_cycles (project row): after an overload
+     - 16
+     - 15
+     - ss_hot
+     - extracted
+
+Every row is met. The smallest margin is that of pretrim_in_range at
+ff_cold, where the model of section 5.3 puts about 1.4 % of parts outside the
+trim range.
+
+
+5. Characteristics
 ==================
 
-4.1 Corners
+5.1 Corners
 -----------
 
 The table below lists figures at the corners of the specification (tt:
 1.8 V, 27 C; ss_hot: 1.62 V, 85 C; ss_cold: 1.62 V, -20 C; ff_cold: 1.98 V,
--20 C) without mismatch, from the whole run of section 6. The limits and
-worst figures of the specification's rows are in the README, section 2.
+-20 C) without mismatch, from the whole run of section 9. The limits and
+worst figures of the specification's rows are in section 4.
 
 ==================================================  =========  =========  =========  =========
 Quantity                                            tt         ss_hot     ss_cold    ff_cold
@@ -145,8 +343,8 @@ dominates it, so its widest spread is at ff_cold. There the largest offset,
 521.9 nA on sample 5, leaves 4.2 nA of the trim range, the smallest margin of
 any row.
 
-4.2 Delay, schematic and extracted
-----------------------------------
+5.2 Delay
+---------
 
 The table below gives the clock-to-output delay at 0.1 uA and 250 MHz on the
 schematic (``signoff sim ... delay --schematic``) and on the extracted core
@@ -170,7 +368,88 @@ and XP crossing, 170 ps on LP and LN and 90 ps on QP and QN. Their decks were
 not kept, and they were not repeated on the final layout, so these shares are
 estimates.
 
-4.3 Crossings
+
+The picture below gives the delay against the settled overdrive on the
+extracted core, from the ``model`` testbench of the whole run, for the
+slower direction of OUTP at each corner. The dots are the fit points of the
+model, the squares the transistors at 0.1 uA, and the lines the model of
+section 6 (``make records``).
+
+.. image:: plots/delay_overdrive.png
+
+5.3 Offset and trim
+-------------------
+
+The trim moves the trip point by 2 Iu a code, from +63 Iu at code 0 to
+-63 Iu at code 63. The picture below gives the trip points that the ``trim``
+testbench bisected on the extracted core at codes 0, 32 and 63 in the whole
+run, with the straight line through them, at each corner.
+
+.. image:: plots/trim_transfer.png
+
+The eight mismatch samples a corner of section 5.1 cannot show a yield, so
+``make records`` draws 20000 parts a corner from the model (section 6), with the
+offset before trim normal about its nominal value and with the spread of the
+eight samples, the DAC's bit errors, and the noise of section 5.5 acting on
+every vote. The table below gives the result of that record on the whole
+run's parameters (seed 7).
+
+==========  ==========  =============  =============  ===========  ===========
+Corner      Offset      Trim range     Parts outside  Residual     Residual
+            sigma, nA   each way, nA   the range      3 sigma, nA  over 25 nA
+==========  ==========  =============  =============  ===========  ===========
+tt          169.0       538.9          0.14 %         33.7         3.3 %
+ss_hot      128.2       525.3          0.00 %         30.4         1.9 %
+ss_cold     155.4       548.5          0.03 %         30.1         1.7 %
+ff_cold     225.3       553.3          1.39 %         48.3         5.3 %
+==========  ==========  =============  =============  ===========  ===========
+
+The residual row is noiseless and is met on every sample. With noise in the
+votes a bit whose margin lies within the noise can go either way, and the
+tie rule (four votes keep) moves the mean residual 3 to 4 nA negative, so a
+few percent of parts end beyond 25 nA. At ff_cold the offset's spread is the
+widest of the corners, because the latch's mismatch is referred through the
+lowest transimpedance, and about 1.4 % of parts lie outside the trim range
+and end at code 0 or 63. The picture below gives the residuals within
++-60 nA; the parts outside the range lie beyond it.
+
+.. image:: plots/residual_distribution.png
+
+5.4 Error rate
+--------------
+
+The picture below gives the model's probability of a wrong decision after
+calibration against the input difference, averaged over both signs and over
+1000 of the residuals drawn in section 5.3, with the noise of section 5.5
+(``make records``, whole run's parameters). At 0.1 uA it is 1.7e-4 at tt,
+2.7e-5 at ss_hot, 1.1e-5 at ss_cold and 3.6e-3 at ff_cold, where the parts
+outside the trim range dominate. The specification's function rows are
+judged on noiseless transistors; ngspice's devices make no noise in a
+transient, so these rates come from the model alone.
+
+.. image:: plots/error_rate.png
+
+5.5 Noise
+---------
+
+Noise is an estimate from ``.noise`` of the stages before the latch (bias,
+trim, Wilson pair and preamplifier), integrated from 1 kHz to 1 GHz and
+referred to IIN by the low-frequency transimpedance. The specification sets it
+on the schematic.
+
+==========  =============  =============
+Corner      Schematic      Extracted
+==========  =============  =============
+tt          32.7 nA rms    24.9 nA rms
+ss_hot      28.8 nA rms    22.1 nA rms
+==========  =============  =============
+
+The row noise is judged in the configuration on the extracted core. Its
+wiring capacitance narrows the front end's bandwidth, so the extracted
+estimate is the lower one; the schematic figure also meets both the limit and
+the stretch goal.
+
+5.6 Crossings
 -------------
 
 The specification's ranges allow combinations that its four corners do not
@@ -184,7 +463,7 @@ Slow and cold (ss, -20 C, 1.62 V) is the ``ss_cold`` corner itself and is
 judged in every CI run. The table below gives
 the figures at the other crossings beside the corners that they are compared
 with. PM is the Wilson loop's phase margin in the worse PARK state, noise the
-estimate of section 4.5, and the delay is at 0.1 uA and 250 MHz.
+estimate of section 5.5, and the delay is at 0.1 uA and 250 MHz.
 
 =====================================  ========  =========  ========  =========  =========
 Crossing                               PM, deg   Noise, nA  Trim, nA  Delay, ns  V(AIN), V
@@ -203,7 +482,7 @@ fast process, 5 % above its limit, because the DAC unit falls with
 temperature. It is kept as the project row trim_range_ff_hot_low on the
 ``ff_cold`` corner with temperature and supply moved.
 
-4.4 Decision band
+5.7 Decision band
 -----------------
 
 A continuously clocked comparator whose decisions push the next one the other
@@ -236,27 +515,195 @@ reset four times stronger did not (schematic runs with the core's former
 estimated wire loads, where the band was at most about 0.15 nA). The band is
 far below the residual limit, so no change was made for it.
 
-4.5 Noise
----------
+6. Model
+========
 
-Noise is an estimate from ``.noise`` of the stages before the latch (bias,
-trim, Wilson pair and preamplifier), integrated from 1 kHz to 1 GHz and
-referred to IIN by the low-frequency transimpedance. The specification sets it
-on the schematic.
+6.1 Equations
+-------------
 
-==========  =============  =============
-Corner      Schematic      Extracted
-==========  =============  =============
-tt          32.7 nA rms    24.9 nA rms
-ss_hot      28.8 nA rms    22.1 nA rms
-==========  =============  =============
+The Python model (``boltsense/model.py``) describes the comparator by the
+equations below, with currents referred to IIN. The trim current into AIN
+less that into AREF at code c, with bits b_k, is ::
 
-The row noise is judged in the configuration on the extracted core. Its
-wiring capacitance narrows the front end's bandwidth, so the extracted
-estimate is the lower one; the schematic figure also meets both the limit and
-the stretch goal.
+    I_trim(c) = sum over k of (2 b_k - 1) 2^k Iu (1 + e_k)  -  Iu while PARK is asserted
 
-5. Layout
+where e_k is the relative error of bit k. A decision goes to IIN larger when ::
+
+    IIN - IREF + I_trim(c) - I_os + n > 0
+
+with I_os the offset before trim and n a normal noise of rms sigma_n. The
+search of section 3.1 ends on code c, which leaves a residual (the trip point
+of IIN - IREF) of I_os - I_trim(c) with PARK low. A decision on a difference
+dI is wrong with the probability ``Phi(-(abs(dI) - r sign(dI)) / sigma_n)``
+at a residual r. The clock-to-output delay is that of a latch regenerating an
+imbalance A dI up to V1, ::
+
+    t = t0 + tau ln(V1 / (A dI))
+
+with A the transimpedance from IIN to the latch's input (LP - LN) and V1 half
+the supply.
+
+6.2 Parameters
+--------------
+
+Every parameter comes from block runs made at the same corner in the same
+sign-off run, never from a table. The ``model`` testbench simulates the whole
+comparator with the extracted core through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``: an AC run for A, a noise run for sigma_n (as the noise
+row), an operating point for Iu (the mean current of the DAC's 63 units), and
+one transient that reverses the input about 6 uA by 0.1, 0.3, 1 and 3 uA each
+way, with CLK stopped while the input settles, as in the delay testbench. t0
+and tau are fitted by least squares, for each direction of OUTP, to the
+delays at 0.3, 1 and 3 uA at their settled overdrives. The offset before
+trim is taken as normal about the nominal offset (the ``trim`` testbench's
+trip point at code 32 plus Iu, without mismatch), with the rms spread of the
+eight samples of the ``calib`` testbench about it. The samples draw the same
+seeds at every corner, so their own mean is not used. The bit errors e_k are normal with
+1.3 % / sqrt(2^k), the matching of the DAC's unit (60 um2 ``pfet_01v8``) by
+the kit's constants; no run measures them. The table below gives the
+parameters of the whole run of section 9, with t0 and tau for the slower
+direction at 0.1 uA. Only the model bench's A, sigma_n, Iu, t0 and tau are
+figures of CI; the offset and the records are drawn by ``make records``.
+
+==============================  =====  ======  =======  =======
+Parameter                       tt     ss_hot  ss_cold  ff_cold
+==============================  =====  ======  =======  =======
+A, IIN to LP - LN, kOhm         197.6  385.7   413.5    120.1
+V1, V                           0.90   0.81    0.81     0.99
+sigma_n, nA rms                 24.9   22.1    21.0     27.3
+Iu, nA                          8.55   8.34    8.71     8.78
+Direction of OUTP               fall   fall    fall     fall
+t0, ps                          629.7  951.9   944.0    458.2
+tau, ps                         37.4   35.6    32.1     26.4
+Offset before trim, centre, nA  7.1    2.8     2.2      14.3
+Offset before trim, sigma, nA   169.0  128.2   155.4    225.3
+==============================  =====  ======  =======  =======
+
+6.3 Agreement with the transistors
+----------------------------------
+
+The model's delay at the settled 0.1 uA overdrive is compared with the
+transistors' delay in the same transient, and the larger error of the two
+directions is the row model_delay. The table below gives the transistors
+and the model for the slower direction (falling OUTP at every corner), and
+the errors of both directions.
+
+=======  =========  ===========  =========  ===========  ===========
+Corner   Overdrive  Transistors  Model      Error, fall  Error, rise
+=======  =========  ===========  =========  ===========  ===========
+tt       99.63 nA   0.7978 ns    0.7727 ns  3.15 %       3.56 %
+ss_hot   99.58 nA   1.1296 ns    1.0606 ns  6.11 %       6.49 %
+ss_cold  99.66 nA   1.1502 ns    1.0397 ns  9.60 %       9.96 %
+ff_cold  99.67 nA   0.5874 ns    0.5749 ns  2.13 %       3.08 %
+=======  =========  ===========  =========  ===========  ===========
+
+The fit points at 1 and 3 uA lie where the preamplifier has left its linear
+range: the latch's input imbalance at the edge is 0.10 to 0.34 V at tt and 0.60 to 1.03 V at ss_cold (falling OUTP), so the fitted tau
+is an effective figure over that range and not the latch's small-signal
+regeneration constant. Between 0.1 and 0.3 uA the transistors' delay falls by
+as much as a tau of 54 ps at tt and 116 ps at ss_cold would give, against the 37 and 32 ps fitted, so the model reads low at 0.1 uA, most at ss_cold. The row holds
+the error at every corner.
+
+7. Calibration logic
+====================
+
+7.1 Testbench around the model
+------------------------------
+
+The cocotb testbench (``tests/logic/``, run on Icarus by the ``logic``
+command bench) clocks ``bs_cal`` at 4 ns and drives DEC from the model's
+comparator (section 6.1) on the trim code and PARK held before each edge, one
+nanosecond after it. The DAC unit is 8.3 nA, near the smallest of the
+corners. Each check below is counted, and the bench prints the number that
+failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 8 48
+
+   * - Check
+     - Count
+     - Passes when
+   * - Offsets of n x 2 Iu (n = -31 to 31), and those +-1, 9 and 17 nA
+       from them, noiseless
+     - 441
+     - residual within Iu, or code 0 or 63 at the ends of the range
+   * - Offsets 0.01 nA either side of the bit-4 threshold (+-32 Iu),
+       noiseless
+     - 4
+     - residual within Iu
+   * - Offsets beyond the range (64 Iu + 1 nA, 600 nA and 2 uA, both signs)
+     - 6
+     - code stops at 63 or 0
+   * - Offsets -480 to 480 nA in 60 nA steps, 33 nA rms noise, fixed seeds
+     - 17
+     - residual within Iu + 67.9 nA
+   * - Reset at edges 10, 40 and 90 of the search, and after DONE
+     - 12
+     - outputs at once, restart from 100000 with PARK high and DONE low,
+       right final code
+   * - DONE and PARK timing, code frozen for 400 cycles (DEC random, low
+       and high), PARK without a clock
+     - 6
+     - DONE on edge 97, PARK falls on edge 87, code unchanged, PARK high
+       40 ns after RST_N falls with CLK stopped
+   * - Scripted votes: 3, 4, 5 and 6 of 8 for IIN larger in each bit's
+       window
+     - 24
+     - keep, keep, clear, clear, with the opposite vote on the settling
+       edges
+
+The noisy cases allow Iu plus the margin at which a majority of eight votes
+with a tie kept goes wrong once in 1e5, so a correct search misses about once
+in a thousand seeds over the 17 cases. Noiseless votes are always eight to
+none and cannot tell a majority of four from one of five, which is what the
+scripted votes are for. In the whole run of section 9 the bench reported
+0 failures of 510 checks.
+
+7.2 Reset test
+--------------
+
+``tests/logic/reset_tb.sv`` runs two copies of ``bs_cal`` in Icarus, one
+with CLK running through reset and one with CLK stopped until after the
+release. RST_N is low from time zero to 101 ns and DEC is unknown during
+reset. Every flop starts unknown, and PARK, DONE and TRIM are checked every
+nanosecond from 50.5 ns, within the reset pulse, to 999.5 ns, through a whole
+calibration and after DONE. Any unknown or floating bit counts. The whole run
+gave 0 unknowns over 1900 instants, and DONE rose in both copies.
+
+7.3 Place and route
+-------------------
+
+``flow/flow.py`` takes ``bs_cal`` through the stock OpenROAD flow on
+``sky130_fd_sc_hd`` at 250 MHz, repairing at the slow (ss, 100 C, 1.60 V)
+and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, and then
+times the routed design with its extracted parasitics, one corner at a time,
+with the same derate. DEC arrives 0.3 to 1.8 ns after the clock edge (the
+latter is the specification's delay limit), and the outputs are given
+1.0 ns before the next edge into the trim buffers. The asynchronous assertion
+of RST_N is a false path; the synchroniser's release keeps its recovery and
+removal checks. The table below gives the whole run's figures.
+
+========================================  =========  =========
+Figure                                    Slow       Fast
+========================================  =========  =========
+Worst setup slack, recovery included, ns  0.272      1.562
+Worst hold slack, removal included, ns    0.164      0.093
+========================================  =========  =========
+
+The routed design has 161 cells in 1724.2 um2 (fill and taps left out) on a
+die of 70.3 um by 70.3 um, with no routing DRC, antenna, slew, capacitance
+or fanout violation. One run of the flow took 1.7 CPU-min.
+
+The kit's half-adder map made the cycle counters ripple chains 0.58 ns too
+slow at the slow corner, and abc's OR3 and OR4 cells took 0.7 to 0.9 ns
+there, so both are kept out of synthesis (``flow/config.mk``). Power was
+not judged. The flow's own report, at its default switching activity and
+not at the activity of a calibration, gives 411 uW at the slow and 608 uW at
+the fast corner; once DONE is asserted the search's registers no longer
+switch, but the clock is not gated.
+
+8. Layout
 =========
 
 The core ``bs_core`` is drawn by ``layout/bs_core.tcl`` in Magic from the kit's
@@ -300,44 +747,59 @@ cross-coupled NMOS pair from l=0.15 to l=0.3, because on the extracted core the
 latch's mismatch took the offset before trim past the trim range on one
 sample at ff_cold (701.6 nA against a range of 552 nA).
 
-6. Verification runs
+9. Verification runs
 ====================
 
-The figures above and in the README come from the whole run of
-``signoff run signoff/boltsense.toml -j 8`` and ``signoff run
-signoff/core.toml -j 8`` on 8 cores, on the design of the commit that carries
-this datasheet. The verdicts were SIGNOFF OPEN (only the rows and parts listed
-in ``signoff/pending`` open) and SIGNOFF PASS. Both planted faults were
-caught. The figures from ``signoff sim`` runs outside CI are marked so where
-they are given.
+The figures of this datasheet and of the README come from one whole run of
+``signoff run signoff/boltsense.toml -j 6`` and ``signoff run
+signoff/core.toml -j 4`` on an 8-core machine, on the circuits, layout,
+testbenches and model of this commit. The core's verdict was SIGNOFF PASS.
+Every row of the whole comparator was met, and its verdict was SIGNOFF FAIL
+only because the three flow rows were still listed in ``signoff/pending``
+with nothing failing under them; they were removed after that run. The
+three planted faults of ``signoff/boltsense.toml`` were caught, and the layout
+fault of ``signoff/core.toml`` too. The figures from ``signoff sim`` runs
+outside CI are marked so where they are given.
+
+The table below gives the planted faults and what caught them in that run.
+
+======================  ===============================================  ===========================
+Fault                   Slip                                             Caught by
+======================  ===============================================  ===========================
+trim_msb_complement     bit 5's inverter of ``bs_trim`` on T4            trim_range, 258.6 nA
+bias_pb_extra_copies    33 PB unit copies in ``bs_bias`` instead of 30   trim_range, 477.3 nA
+logic_majority_four     ``bs_cal`` clears a bit on four votes of eight   logic_bench, 6 failures
+core_nb_via             a via missing in the core's layout               LVS of ``bs_core``
+======================  ===============================================  ===========================
+
+The second fault moves the model's DAC unit (section 6.2) by 30/33, the
+third is seen only by the scripted votes of section 7.1.
 
 The table below gives each testbench's CPU time in that run, against the
-split of the architecture's budget for the whole CI run, with a line for each
-part still to come. Times are taken from the first and last file times of
-each run's folder, and every run is one ngspice thread. The parts to come are
-estimates.
+split of the architecture's budget for the whole CI run. Times are taken from
+the first and last file times of each run's folder, and every run is one
+ngspice thread.
 
 ================  ====  ===========  ============  ==============================
 Testbench         Runs  CPU-min      Longest run   Budget split
 ================  ====  ===========  ============  ==============================
-calib             32    83.7         3.2 min       60 CPU-min target (missed)
-system            4     39.1         10.2 min      4 x 4 = 16 CPU-min
-trim              5     5.1          1.1 min       4 x 2 = 8 CPU-min
-delay             5     6.1          1.7 min       with noise and stability
+calib             32    66.2         2.3 min       60 CPU-min target (missed)
+system            4     27.2         7.2 min       4 x 4 = 16 CPU-min
+trim              5     4.3          1.0 min       4 x 2 = 8 CPU-min
+delay             5     3.8          0.8 min       with noise and stability
 noise             2     0.1          0.0 min
 stability         4     0.3          0.1 min
-copy_turnon       32    7.6          0.3 min       not in the budget
-core delay        4     3.4          0.9 min       core checks, 5 CPU-min
-fault, trim       4     about 4                    faults, 30 CPU-min
-fault, layout     1     under 0.1
-model             none  about 8                    4 x 3 = 12 CPU-min
-logic and reset   none  about 1
-flow              none  about 6                    6 CPU-min
-two more faults   none  about 6                    (faults)
+copy_turnon       32    5.5          0.2 min       not in the budget
+model             4     6.1          1.6 min       4 x 3 = 12 CPU-min
+logic, reset      2     0.1          0.1 min
+flow              1     1.7          1.7 min       6 CPU-min
+faults            9     9.4                        30 CPU-min
 ================  ====  ===========  ============  ==============================
 
-The two configurations took 144.3 and 3.6 CPU-min of user time in all
-(``time`` of each ``signoff run``). With the parts still to come at the
-estimates above the whole CI run comes to about 170 CPU-min, under the
-180 CPU-min that a 2-core machine allows. The calibration and system
-testbenches run over their split (bolt-sense: failures, section 14).
+The two configurations took 125.0 and 3.5 CPU-min of user and system time
+(``time`` of each ``signoff run``). An earlier run of the same calibration
+and system testbenches with ``-j 8`` took 83.7 and 39.1 CPU-min, so the CPU
+time depends on the load of the machine, and the whole CI run of ``make
+test`` is about 130 to 160 CPU-min, under the 180 CPU-min that a 2-core
+machine allows in CI's time. The calibration and system testbenches run over
+their split (bolt-sense: failures, section 14).

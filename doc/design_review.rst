@@ -12,9 +12,10 @@ bolt-sense: design review
 The plan was reviewed before design work, and again later by reading the plan
 and the specification. Findings DR14 to DR21 come from a reading of the first
 cut's netlists, main testbenches, documents and a few waveforms, and a rerun of
-its CI on a clean clone. The table lists each finding with the case that shows
-it, its severity, the fix, and the test or run that covers it. A cover marked
-"later" is not built yet and stands in ``signoff/pending``.
+its CI on a clean clone. Findings DR24 to DR27 come from the first runs of
+the model, the logic testbench and the last two faults. The table lists each
+finding with the case that shows it, its severity, the fix, and the test or
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +42,7 @@ it, its severity, the fix, and the test or run that covers it. A cover marked
      - high
      - A half-step unit goes to AREF while PARK is high and to the dump after.
      - ``calib`` row residual_offset. The logic testbench with offsets at n
-       steps plus 1, 9 and 17 nA: later.
+       steps plus 1, 9 and 17 nA, both signs (row logic_bench).
    * - DR3
      - The input time constant is 3 to 20 ns, and below the bleed current the
        load turns off and VA rises to VDD, so decisions judged from the
@@ -77,8 +78,11 @@ it, its severity, the fix, and the test or run that covers it. A cover marked
      - medium
      - Settling follows the bit's weight: 2, 10, 8, 6, 5 and 4 cycles for
        bits 5 to 0.
-     - ``calib`` vote tallies. The case with an offset 15 to 30 nA past the
-       bit-4 threshold: later.
+     - ``calib`` vote tallies. The logic testbench has offsets 0.01 nA either
+       side of the bit-4 threshold, on the model, which has no settling. No
+       transistor run with an offset 15 to 30 nA past that threshold was
+       made; the calibration samples' residuals are the only cover on
+       transistors.
    * - DR8
      - The CI budget left out trim, delay, model, noise, stability and the
        fault reruns.
@@ -162,7 +166,7 @@ it, its severity, the fix, and the test or run that covers it. A cover marked
        (ss_hot) on the extracted core, at most about 0.15 nA on the
        schematic. The cause is kickback held on LP and LN. The band is far
        below the residual limit, so no circuit change was made.
-     - ``band`` run by ``signoff sim`` (datasheet, section 4.4).
+     - ``band`` run by ``signoff sim`` (datasheet, section 5.7).
    * - DR18
      - The whole CI run was 140 CPU-min before the drawn core, the model,
        the logic's benches and flow and four faults, which would exceed
@@ -172,7 +176,7 @@ it, its severity, the fix, and the test or run that covers it. A cover marked
        KLU, the calibration stopped at DONE, and a 20 ps step limit in the
        delay bench. The calibration bench stays above its 60 CPU-min target
        (bolt-sense: failures, section 14).
-     - The CPU table of the datasheet, section 6, from the whole run.
+     - The CPU table of the datasheet, section 9, from the whole run.
    * - DR19
      - ``signoff`` renames probes below a drawn cell only for its instances
        in the deck, so the stability bench's test current into
@@ -197,7 +201,7 @@ it, its severity, the fix, and the test or run that covers it. A cover marked
      - The fast-hot-low crossing is the project row trim_range_ff_hot_low on
        ``ff_cold`` with temperature and supply moved. The passive crossings
        were shown once to change nothing.
-     - That row; the crossings table of the datasheet, section 4.3.
+     - That row; the crossings table of the datasheet, section 5.6.
    * - DR22
      - The clamp's replica ``XMLR`` of ``bs_wilson`` is one pfet of w=4,
        while the load it copies is drawn and listed as two fingers of w=2,
@@ -218,4 +222,51 @@ it, its severity, the fix, and the test or run that covers it. A cover marked
      - ``signoff/crossings.toml`` and ``make crossings`` are committed, and
        ``make test`` names its two configurations.
      - ``make crossings`` on the design of this commit gave the figures of
-       the datasheet, section 4.3; ``.ci/run``.
+       the datasheet, section 5.6; ``.ci/run``.
+   * - DR24
+     - The model's delay law is fitted at 0.3, 1 and 3 uA, but the
+       preamplifier leaves its linear range above about 0.3 uA (0.6 to
+       1.2 V of latch input imbalance at 1 and 3 uA, ss_cold), so the
+       fitted tau is not the latch's small-signal constant and the model
+       reads the 0.1 uA delay low by up to 10 %.
+     - low
+     - None in the circuit. The datasheet gives tau as an effective figure
+       and the imbalances beside it; the error stays within the row's 20 %.
+     - Row model_delay at every corner on the extracted core.
+   * - DR25
+     - The residual row is noiseless. With the noise of the noise row acting
+       on the votes, the model's search leaves more than 25 nA on a few
+       percent of parts, because a bit whose margin is within the noise can
+       go either way.
+     - medium
+     - None within the 100-cycle limit: 97 cycles are used, and eight more
+       votes a bit would take 48 more. The datasheet gives the distribution
+       and the error rate with noise (sections 5.3 and 5.4).
+     - ``make records`` from the whole run's block figures.
+   * - DR26
+     - The logic bench's noisy cases allow Iu + 67.9 nA, which a search with
+       a majority of four also meets, and noiseless votes are eight to none.
+     - medium
+     - Scripted tallies of 3, 4, 5 and 6 votes in each bit's window.
+     - Fault ``logic_majority_four``, caught by the six checks of four votes.
+   * - DR27
+     - A circuit fault must move a figure of the model, but the model refits
+       t0 and tau on whatever circuit it is given.
+     - medium
+     - The fault adds three copies to the DAC's PB reference in ``bs_bias``,
+       which stays schematic, so every unit carries 30/33 of its current.
+       The model bench's Iu moves with it and trim_range catches it
+       (477 nA at ss_hot in a scratch run).
+     - Fault ``bias_pb_extra_copies`` (row trim_range).
+   * - DR28
+     - The offset before trim is met inside the trim range on every fixed
+       sample, by 4.2 nA at ff_cold, but the eight samples give an rms
+       spread of 225 nA there against a range of 553 nA, so a normal
+       distribution puts about 1.4 % of parts outside the range.
+     - medium
+     - None in this design. A wider range needs a larger Iu, which widens
+       the residual, and a smaller spread needs a larger latch, which slows
+       the decision. The datasheet gives the fraction at every corner.
+     - ``make records`` (datasheet, section 5.3); row pretrim_in_range on
+       the fixed samples.
+

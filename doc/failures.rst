@@ -235,3 +235,15 @@ deciding on it, and an unknown code converts to 0, so it gave clean decisions
 from a DAC state that the logic had not set and could hide an unknown that
 the search would otherwise spread. It now drives DEC unknown in reset, after
 DONE and whenever PARK or TRIM is unknown (``tests/logic/reset_tb.sv``).
+
+20. Calibration logic 0.58 ns short of the cycle at the slow corner
+===================================================================
+
+The first run of ``bs_cal`` through the stock flow at 250 MHz left a worst
+setup slack of -0.58 ns at the slow corner (ss, 100 C, 1.60 V, 5 % derate).
+The kit's half-adder map had turned the 8-bit cycle counter's decrement into
+a ripple chain of ``ha`` cells. Without that map the slack was +0.01 ns, and
+the worst paths then ran through OR3 and OR4 cells, which abc picks from the
+typical Liberty and which take 0.7 to 0.9 ns at the slow corner, while timing
+repair only resized them. With both kept out of synthesis the worst setup
+slack is +0.27 ns at the slow corner (``flow/config.mk``).

@@ -60,7 +60,11 @@ def parameters(spec):
         (fit,) = [figures(path) for path in corner_runs(spec, "model", corner)]
         calib = [figures(path) for path in corner_runs(spec, "calib", corner)]
         (trim,) = [figures(path) for path in corner_runs(spec, "trim", corner)]
-        mean, sigma = model.offset_spread([c["pretrim_na"] * NA for c in calib])
+        # The samples share their seeds over the corners, so their mean is
+        # not the circuit's. The nominal offset, from the trim bench's trip
+        # point at code 32 without mismatch, is the centre instead.
+        nominal = (trim["trip_code32_na"] + trim["iu_na"]) * NA
+        mean, sigma = model.offset_spread([c["pretrim_na"] * NA for c in calib], centre=nominal)
         result[corner] = {
             "fit": fit, "trim": trim, "offset_mean": mean, "offset_sigma": sigma,
             "samples": len(calib), "unit": fit["iu_na"] * NA, "noise": fit["noise_rms_na"] * NA,
@@ -195,13 +199,15 @@ def main():
     differences, curves = plot_errors(params, draws, arguments.plots / "error_rate.png")
 
     print(f"{'corner':<9} {'Iu nA':>7} {'noise nA':>9} {'offset mean':>12} {'sigma':>7} {'samples':>8} "
-          f"{'res 3sd':>8} {'res max':>8} {'> 25 nA':>8} {'err 0.1 uA':>11}")
+          f"{'range':>7} {'outside':>8} {'res 3sd':>8} {'res max':>8} {'> 25 nA':>8} {'err 0.1 uA':>11}")
     for corner, p in params.items():
         offsets, found = draws[corner]
         beyond = np.mean(np.abs(found) > RESIDUAL_LIMIT)
         at_100 = float(np.interp(100 * NA, differences, curves[corner]))
+        up, down = model.Trim(p["unit"]).range()
+        outside = np.mean((offsets > up) | (offsets < -down))
         print(f"{corner:<9} {p['unit'] / NA:7.3f} {p['noise'] / NA:9.2f} {p['offset_mean'] / NA:12.1f} "
-              f"{p['offset_sigma'] / NA:7.1f} {p['samples']:8d} {3 * np.std(found) / NA:8.2f} "
+              f"{p['offset_sigma'] / NA:7.1f} {p['samples']:8d} {up / NA:7.1f} {outside:8.4f} {3 * np.std(found) / NA:8.2f} "
               f"{np.max(np.abs(found)) / NA:8.2f} {beyond:8.4f} {at_100:11.2e}")
 
 

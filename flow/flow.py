@@ -213,8 +213,9 @@ def main():
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     odb = results / "6_final.odb"
     spef = results / "6_final.spef"
-    if not odb.is_file():
-        raise FlowError(f"missing {odb}")
+    for built in (odb, spef):
+        if not built.is_file():
+            raise FlowError(f"missing {built}")
 
     # Routing, antennas and the final report
     drc = route_violations(read_report(reports / "5_route_drc.rpt"))
@@ -231,15 +232,12 @@ def main():
         raise FlowError(f"power: no report at {', '.join(missing)}")
 
     # One corner a session, as sign-off times it
-    if not spef.is_file():
-        print("flow: no 6_final.spef, timing on parasitics estimated from placement",
-              file=sys.stderr)
     slacks = {}
     for corner, liberty in LIBERTY.items():
         log = openroad(TIMING_TCL, work / f"timing_{corner}.log", work, {
             "LIBERTY_FILE": str(liberty_dir / liberty),
             "DESIGN_ODB": str(odb),
-            "DESIGN_SPEF": str(spef) if spef.is_file() else "",
+            "DESIGN_SPEF": str(spef),
             "SDC_FILE": str(SDC),
             "PATHS_REPORT": str(work / f"paths_{corner}.rpt"),
         })

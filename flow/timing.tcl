@@ -2,7 +2,7 @@
 # timing.tcl  worst slack of the routed bs_cal at one corner
 # ---------------------------------------------------------------------------
 
-foreach name {LIBERTY_FILE DESIGN_ODB SDC_FILE PATHS_REPORT} {
+foreach name {LIBERTY_FILE DESIGN_ODB DESIGN_SPEF SDC_FILE PATHS_REPORT} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "timing: $name is not set"
     }
@@ -22,14 +22,7 @@ set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
-# Without the flow's SPEF the routed wires are only estimated from placement.
-if {[info exists ::env(DESIGN_SPEF)] && $::env(DESIGN_SPEF) ne ""} {
-    read_spef $::env(DESIGN_SPEF)
-} else {
-    puts "note: no SPEF, parasitics estimated from placement"
-    source $::env(FLOW_HOME)/platforms/sky130hd/setRC.tcl
-    estimate_parasitics -placement
-}
+read_spef $::env(DESIGN_SPEF)
 
 # ---------------------------------------------------------------------------
 # Checks

@@ -23,6 +23,15 @@ def test_offset_spread_known():
     assert sigma == pytest.approx(100 * NA)
 
 
+def test_offset_spread_about_centre():
+    mean, sigma = offset_spread([100 * NA, -300 * NA], centre=-100 * NA)
+    assert mean == pytest.approx(-100 * NA)
+    assert sigma == pytest.approx(200 * NA)
+    assert offset_spread([-300 * NA, 100 * NA], centre=-100 * NA) == pytest.approx((mean, sigma))
+    with pytest.raises(ModelError):
+        offset_spread([100 * NA, -300 * NA], centre=float("nan"))
+
+
 @pytest.mark.parametrize("offsets", [[], [1e-9], [1e-9, float("nan")], ["a", "b"], [[1e-9, 2e-9]]])
 def test_offset_spread_garbled(offsets):
     with pytest.raises(ModelError):

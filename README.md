@@ -16,7 +16,7 @@ transimpedance rises, by the current ratio of about 2.7 to first order, over a
 plain diode load. A clamp keeps about 0.5 uA in the load when the input falls
 below the bleed, so the stage does not slew back from VDD after IIN = 0. The
 decisions are correct again within 15 cycles of an overload at every corner
-(datasheet, section 4.1).
+(datasheet, section 5.1).
 
 ## 1. Block diagram
 
@@ -39,13 +39,14 @@ The analog part is the SPICE subcircuit `boltsense`; the calibration logic
 
 The table below gives each row of the specification, and the project's own
 rows, with its limit and the worst figure over the corners that the row names.
-The figures come from the whole runs of `signoff run signoff/boltsense.toml
--j 8` (verdict SIGNOFF OPEN) and `signoff run signoff/core.toml -j 8`
-(verdict SIGNOFF PASS) on the design of the commit that carries this table.
-"Extracted" means that the bench simulated the core (Wilson pair,
+The figures come from the whole runs of `signoff run signoff/boltsense.toml`
+and `signoff run signoff/core.toml` on the design of the commit that carries
+this table, described in the datasheet, section 9, whose section 4 gives the
+same table. "Extracted" means that the bench simulated the core (Wilson pair,
 preamplifier and latch) from its drawn and extracted layout, with the trim
-DAC, bias and buffers on their schematics. A row marked pending stands in
-`signoff/pending` with its reason.
+DAC, bias and buffers on their schematics. "Model" means the Python model of
+the datasheet, section 6, fitted to the extracted core in the same run. Every
+row is met, and `signoff/pending` is empty.
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
@@ -64,10 +65,12 @@ DAC, bias and buffers on their schematics. A row marked pending stands in
 | noise: 1 kHz to 1 GHz, estimate from .noise | 80 nA | 24.9 nA (schematic 32.7 nA) | tt | met | extracted |
 | noise_40 (stretch) | 40 nA | 24.9 nA (schematic 32.7 nA) | tt | met | extracted |
 | wilson_stability: worse PARK state | 60 deg | 69.5 deg | ff_cold | met | extracted |
-| model_delay: model against extracted core | 20 % | none | | pending, no model yet | |
-| logic_bench: self-checking bench of bs_cal | 0 | none | | pending, not written yet | |
-| logic_reset: unknowns after reset, Icarus | 0 | none | | pending, not written yet | |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | none | | pending, flow not run yet | |
+| model_delay: model's delay at 0.1 uA against the transistors | 20 % | 9.96 % | ss_cold | met | model against extracted |
+| logic_bench: failed checks of the cocotb bench of bs_cal around the model | 0 | 0 of 510 | none | met | RTL on Icarus |
+| logic_reset: unknown outputs after reset, Icarus | 0 | 0 of 1900 instants | none | met | RTL on Icarus |
+| flow_violations: routing, DRC and antenna after the stock flow | 0 | 0 | flow's own | met | routed |
+| flow_slack_slow: worst setup and hold slack, 5 % derate | 0 ns | 0.164 ns (hold) | ss, 100 C, 1.60 V | met | routed |
+| flow_slack_fast: worst setup and hold slack, 5 % derate | 0 ns | 0.093 ns (hold) | ff, -40 C, 1.95 V | met | routed |
 | copy_turn_on (project row): copy settling after PARK rises, 8 samples a corner | 20 us | 10.79 us | ss_hot, sample 8 | met | extracted |
 | trim_range_ff_hot_low (project row): ff, 85 C, 1.62 V | 500 nA | 527.1 nA | ff_cold at 85 C, 1.62 V | met | extracted |
 | settle_cycles (project row): after a step of 3 uA or less | 13 | 11 | ss_hot | met | extracted |
@@ -76,18 +79,21 @@ DAC, bias and buffers on their schematics. A row marked pending stands in
 The specification sets noise on the schematic; the configuration judges it on
 the extracted core, and the schematic's figure from `signoff sim` is given
 beside it. The core's layout passes DRC in the kit's KLayout deck and Magic's
-full rules and matches its schematic in LVS. The planted faults
-`trim_msb_complement` (a copied inverter line in `bs_trim`, caught by
-trim_range) and `core_nb_via` (a missing via in the core's layout, caught by
-LVS) are both caught. The smallest margin is that of pretrim_in_range at
-ff_cold (datasheet, section 4.1).
+full rules and matches its schematic in LVS. The four planted faults are
+caught: `trim_msb_complement` (a copied inverter line in `bs_trim`) and
+`bias_pb_extra_copies` (three extra PB copies in `bs_bias`, which weaken the
+model's DAC unit by 30/33) by trim_range, `logic_majority_four` (a majority
+of four in `bs_cal`) by logic_bench, and `core_nb_via` (a missing via in the
+core's layout) by LVS. The smallest margin is that of pretrim_in_range at
+ff_cold, where the model puts about 1.4 % of parts outside the trim range
+(datasheet, section 5.3).
 
 signoff's own table of the whole run (`build/signoff/boltsense/spec/table.md`)
 words the status of every met row "met on the schematic", the extracted rows
 too, and its `values.csv` gives "schematic" as every value's netlist. The netlist that it simulated for `bs_core` in that run is the one that
 it extracted, `build/signoff/boltsense/netlists/bs_core.spice`, which opens
 with "bs_core, extracted by Magic"; the column "From" above follows that
-netlist, and the delay on the schematic beside it (datasheet, section 4.2)
+netlist, and the delay on the schematic beside it (datasheet, section 5.2)
 comes from `signoff sim ... --schematic`.
 
 ## 3. Use
@@ -101,7 +107,8 @@ make test       # unit tests, then sign-off of both configurations
 make layout     # the core drawn by Magic into build/layout
 make sweeps     # every transistor bench at every corner
 make crossings  # the shortest benches at the crossings beyond the corners
-make datasheet  # the layout picture of the datasheet
+make records    # the model's records and the datasheet's curves from a whole run
+make datasheet  # records, and the layout picture of the datasheet
 ```
 
 `make demo` builds the logic from source, runs the system testbench at the
@@ -110,12 +117,15 @@ wrong and judged decisions and the power. `make test` runs pytest and then
 `signoff run` on `signoff/boltsense.toml` and `signoff/core.toml`, and
 prints the open items of `signoff/pending`. `signoff/crossings.toml` adds
 three corners to the whole comparator's configuration for `make crossings`
-alone (datasheet, section 4.3); `make test` does not run it.
+alone (datasheet, section 5.6); `make test` does not run it. `make records`
+reads the block runs of a whole `signoff run` (by default in
+`build/signoff/boltsense`, or `RUN=folder`) and draws the datasheet's curves.
 
-The project needs ngspice 45 with its `vlnggen` script, Verilator, Magic,
-Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT` and the
-`signoff` tool; `make datasheet` also needs a Python with the `klayout`
-module (`$PYTHON_EXE`). `signoff` judges every row of the specification. Only a last line of
+The project needs ngspice 45 with its `vlnggen` script, Verilator, Icarus
+Verilog, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`,
+Python 3 with numpy, pytest and cocotb, the SKY130 kit under `$PDK_ROOT` and
+the `signoff` tool; `make records` also needs matplotlib, which it installs,
+and `make datasheet` a Python with the `klayout` module (`$PYTHON_EXE`). `signoff` judges every row of the specification. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
 is listed in `signoff/pending`, so the design is not signed off yet.
 
@@ -129,7 +139,8 @@ The project is laid out as follows.
 | `rtl/` | `bs_cal.sv` and its d_cosim wrapper, built by `rtl/cosim.mk` |
 | `layout/` | Magic Tcl scripts of the drawn core (`bs_core.tcl` and its two parts) |
 | `benches/` | ngspice decks and bench scripts |
-| `boltsense/` | measurements (`measure.py`) and the libngspice session |
+| `boltsense/` | measurements (`measure.py`), the model (`model.py`) and the libngspice session |
+| `flow/` | the stock OpenROAD flow's configuration and SDC for `bs_cal`, and the script that runs it |
 | `signoff/` | sign-off configurations (whole comparator, drawn core, crossings), copies of the locked limits, `pending` |
-| `tests/` | pytest tests of the measurements, planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurements, the model and the flow script; the logic testbench and reset test of `bs_cal` in `tests/logic/`; planted faults in `tests/faults/` |
 | `doc/` | datasheet with its plots and their generator, design review, failures |

@@ -36,6 +36,9 @@ def main():
         delays[name] = clock_to_output(time, wave["clk"], wave["outp"], half, edge - 0.4 * period)
         if delays[name] > period:
             raise MeasurementError(f"OUTP did not follow the {name} edge within a period")
+        after = np.interp(edge + 0.9 * period, time, wave["outp"]) > half
+        if after != (name == "rise"):
+            raise MeasurementError(f"OUTP crossed after the {name} edge but did not stay")
         pins = {pin: np.interp(edge, time, wave[f"isource_{pin}"] - wave[f"i{pin}"] / SOURCE_OHMS) for pin in ("in", "ref")}
         overdrive[name] = abs(pins["in"] - pins["ref"])
 

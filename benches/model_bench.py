@@ -182,6 +182,9 @@ def delays(session, env):
         delay = clock_to_output(time, wave["clk"], wave["outp"], half, edge - 0.4 * PERIOD)
         if delay > PERIOD:
             raise MeasurementError(f"OUTP did not follow the edge at {edge:.3e} s within a period")
+        after = np.interp(edge + 0.9 * PERIOD, time, wave["outp"]) > half
+        if after != (sign > 0):
+            raise MeasurementError(f"OUTP crossed after the edge at {edge:.3e} s but did not stay")
         pins = {pin: np.interp(edge, time, wave[f"i(vm{name})"] - wave[pin] / SOURCE_OHMS)
                 for pin, name in (("iin", "in"), ("iref", "ref"))}
         imbalance = abs(np.interp(edge, time, wave["xdut.xcore.lp"] - wave["xdut.xcore.ln"]))

@@ -20,9 +20,9 @@ of an ultrasound receive channel (flash LSB about 0.75 uA).
 
 Each input current is sunk by a modified Wilson stage, whose PMOS diode load
 is relieved by a constant bleed of 0.63 of the branch current, so the load's
-transconductance falls and the transimpedance rises about 2.7 times. A
-low-gain preamplifier keeps the latch's kickback off the Wilson outputs, and a
-StrongARM latch with a NAND SR stage decides.
+transconductance falls and the transimpedance rises, by the current ratio of
+about 2.7 to first order. A low-gain preamplifier keeps the latch's kickback
+off the Wilson outputs, and a StrongARM latch with a NAND SR stage decides.
 
 The analog part is the subcircuit ``boltsense`` (``blocks/boltsense.spice``);
 the calibration logic is the SystemVerilog module ``bs_cal``
@@ -692,12 +692,15 @@ Worst hold slack, removal included, ns    0.164      0.093
 ========================================  =========  =========
 
 The routed design has 161 cells in 1724.2 um2 (fill and taps left out) on a
-die of 70.3 um by 70.3 um, with no routing DRC, antenna, slew, capacitance
-or fanout violation. One run of the flow took 1.7 CPU-min.
+die of 69.3 um by 69.3 um (the flow's final report), with no routing DRC,
+antenna, slew, capacitance or fanout violation. One run of the flow took
+1.7 CPU-min.
 
-The kit's half-adder map made the cycle counters ripple chains 0.58 ns too
-slow at the slow corner, and abc's OR3 and OR4 cells took 0.7 to 0.9 ns
-there, so both are kept out of synthesis (``flow/config.mk``). Power was
+In flow runs outside CI, whose reports were not kept, the kit's half-adder
+map made the cycle counters ripple chains 0.58 ns too slow at the slow
+corner, and abc's OR3 and OR4 cells took 0.7 to 0.9 ns there, so both are
+kept out of synthesis (``flow/config.mk``, bolt-sense: failures, section
+20). Power was
 not judged. The flow's own report, at its default switching activity and
 not at the activity of a calibration, gives 411 uW at the slow and 608 uW at
 the fast corner; once DONE is asserted the search's registers no longer
@@ -799,7 +802,9 @@ faults            9     9.4                        30 CPU-min
 The two configurations took 125.0 and 3.5 CPU-min of user and system time
 (``time`` of each ``signoff run``). An earlier run of the same calibration
 and system testbenches with ``-j 8`` took 83.7 and 39.1 CPU-min, so the CPU
-time depends on the load of the machine, and the whole CI run of ``make
-test`` is about 130 to 160 CPU-min, under the 180 CPU-min that a 2-core
-machine allows in CI's time. The calibration and system testbenches run over
+time depends on the load of the machine. The whole ``.ci/run`` on a clean
+clone of commit 37fa435, on 8 cores with ``-j 8``, took 127.6 CPU-min of user
+and system time and 1159 s for ``make test``, under the 180 CPU-min that a
+2-core machine allows in CI's time. Both configurations ended in SIGNOFF PASS
+there, with the same figures as the run above, value for value. The calibration and system testbenches run over
 their split (bolt-sense: failures, section 14).

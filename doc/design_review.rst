@@ -256,7 +256,7 @@ run that covers it.
      - The fault adds three copies to the DAC's PB reference in ``bs_bias``,
        which stays schematic, so every unit carries 30/33 of its current.
        The model bench's Iu moves with it and trim_range catches it
-       (477 nA at ss_hot in a scratch run).
+       (477.3 nA at ss_hot in the whole run of the datasheet, section 9).
      - Fault ``bias_pb_extra_copies`` (row trim_range).
    * - DR28
      - The offset before trim is met inside the trim range on every fixed

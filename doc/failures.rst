@@ -241,9 +241,11 @@ DONE and whenever PARK or TRIM is unknown (``tests/logic/reset_tb.sv``).
 
 The first run of ``bs_cal`` through the stock flow at 250 MHz left a worst
 setup slack of -0.58 ns at the slow corner (ss, 100 C, 1.60 V, 5 % derate).
+This and the runs below were made outside CI, and their reports were not
+kept.
 The kit's half-adder map had turned the 8-bit cycle counter's decrement into
 a ripple chain of ``ha`` cells. Without that map the slack was +0.01 ns, and
 the worst paths then ran through OR3 and OR4 cells, which abc picks from the
 typical Liberty and which take 0.7 to 0.9 ns at the slow corner, while timing
 repair only resized them. With both kept out of synthesis the worst setup
-slack is +0.27 ns at the slow corner (``flow/config.mk``).
+slack is +0.27 ns at the slow corner in the whole run (``flow/config.mk``).

@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/boltsense.toml signoff/core.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all setup demo test pytest signoff sweeps crossings datasheet records layout clean
+.PHONY: all setup demo test pytest signoff sweeps crossings contributions datasheet records layout clean
 
 all: cosim layout
 
@@ -75,6 +75,14 @@ sweeps: cosim layout
 crossings: layout
 	$(SIGNOFF) sim signoff/crossings.toml stability noise trim delay \
 	    --corner ff_hot_low,ss_hot_low_rc,ff_cold_high_rc -j $(JOBS) --out build/crossings
+
+# ---------------------------------------------------------------------------
+# Offset before trim by device group, mismatch left on one group at a time,
+# on the schematic (datasheet, section 5.3)
+# ---------------------------------------------------------------------------
+contributions: cosim
+	$(PYTHON) benches/contributions.py --corners tt,ff_cold --samples 24 --jobs $(JOBS) \
+	    --out build/contributions
 
 # ---------------------------------------------------------------------------
 # Datasheet plots, committed beside their generators

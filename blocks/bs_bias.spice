@@ -28,10 +28,10 @@ XMLC2   lc1   NB   lc2   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.
 XMLC3   lc2   NB   lc3   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PBL ratio
 XMLC4   lc3   NB   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PBL ratio
 
-* The bleed is drawn as two fingers of w=2.5, which carry 11 % more than one
-* device of w=5 in the kit's models, so its copy has the same fingers.
-XMPL1   PBL   PBL  VDD   VDD  sky130_fd_pr__pfet_01v8  w=2.5 l=4  ad=0.725 as=0.725 pd=5.58  ps=5.58  $ copy of a bleed finger
-XMPL2   PBL   PBL  VDD   VDD  sky130_fd_pr__pfet_01v8  w=2.5 l=4  ad=0.725 as=0.725 pd=5.58  ps=5.58  $ copy of a bleed finger
+* The bleed is drawn as two fingers, which in the kit's models carry more
+* than one device of twice the width, so its copy has the same fingers.
+XMPL1   PBL   PBL  VDD   VDD  sky130_fd_pr__pfet_01v8  w=5   l=8  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ copy of a bleed finger
+XMPL2   PBL   PBL  VDD   VDD  sky130_fd_pr__pfet_01v8  w=5   l=8  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ copy of a bleed finger
 
 * PB: a string of nineteen into 30 unit copies, IB / 680
 XMU1    PB    NB   u1    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
@@ -49,10 +49,7 @@ XMU12   u11   NB   u12   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.
 XMU13   u12   NB   u13   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
 XMU14   u13   NB   u14   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
 XMU15   u14   NB   u15   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
-XMU16   u15   NB   u16   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
-XMU17   u16   NB   u17   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
-XMU18   u17   NB   u18   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
-XMU19   u18   NB   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU16   u15   NB   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
 
 XMP1    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
 XMP2    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio

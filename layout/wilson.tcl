@@ -12,14 +12,14 @@ array set size {
     M1    {nfet_01v8_lvt  20    4}
     M2    {nfet_01v8_lvt  20    4}
     M3    {nfet_01v8_lvt   8    1}
-    CC    {nfet_01v8       8    8}
-    ML    {pfet_01v8       4    4}
-    MF    {nfet_01v8       2    1}
-    MFS   {nfet_01v8       2    2}
-    MB    {pfet_01v8       5    4}
-    MLR   {pfet_01v8       4    4}
-    MFR   {nfet_01v8       2    1}
-    MFRS  {nfet_01v8       2    2}
+    CC    {nfet_01v8       8    5.5}
+    ML    {pfet_01v8       4    8}
+    MF    {nfet_01v8       8    2}
+    MFS   {nfet_01v8       4    4}
+    MB    {pfet_01v8      10    8}
+    MLR   {pfet_01v8       4    8}
+    MFR   {nfet_01v8       8    2}
+    MFRS  {nfet_01v8       4    4}
     MRS   {nfet_01v8       0.42 8}
     MC1   {nfet_01v8       2    1}
     MC2   {nfet_01v8       2    1}
@@ -298,7 +298,7 @@ proc draw_bs_core_wilson {} {
         set island(dy)     [expr {[ringx $l(M3)] + $kit(well) + 1.33}]
         set island(bottom) [expr {$channel(DR) + 0.3}]
         set island(v)      [expr {$island(bottom) + $island(dy)}]
-        set half [expr {max($rail + 1.6, $island(bottom) + 2 * $island(dy) + 0.4 + 2.0)}]
+        set half [expr {max($rail + 2.6, $island(bottom) + 2 * $island(dy) + 0.4 + 2.0)}]
         set yc $half
 
         # -------------------------------------------------------------------
@@ -405,6 +405,8 @@ proc draw_bs_core_wilson {} {
                     set centre [expr {$ringbase + [ringx $l($name)]}]
                     device $type($name) $w($name) $l($name) $x $centre 90 guard 1
                     set xgate [expr {$x - [gate $type($name) $w($name)]}]
+                    set reach [expr {min($upper(signal), $centre + $l($name) / 2 - 0.2)}]
+                    wire metal1 $xgate $reach $xgate $upper(signal)
                     via1 $xgate $upper(signal)
                     lappend upperx($gate) $xgate
                     set xdrain [expr {$x + 0.8}]
@@ -413,7 +415,11 @@ proc draw_bs_core_wilson {} {
                     lappend upperx($drain) $xdrain
                     rect li [expr {$x - 0.3}] [expr {$ringbase - 0.085}] \
                             [expr {$x + 0.3}] [expr {$centre - [strip $l($name)] + 0.085}]
-                    stack [expr {$x + $halfwidth - $kit(well)}] $upper(VDD)
+                    set xtap [expr {$x + $halfwidth - $kit(well)}]
+                    set reach [expr {min($upper(VDD), $centre + [ringx $l($name)] - 0.2)}]
+                    tap $xtap $reach
+                    wire metal1 $xtap $reach $xtap $upper(VDD)
+                    via1 $xtap $upper(VDD)
                     set x [expr {$x + $halfwidth + 1.0}]
                     continue
                 }

@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/boltsense.toml signoff/core.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all setup demo test pytest signoff sweeps crossings datasheet records layout clean
+.PHONY: all setup demo test pytest signoff sweeps crossings latency wiring datasheet records layout clean
 
 all: cosim layout
 
@@ -75,6 +75,38 @@ sweeps: cosim layout
 crossings: layout
 	$(SIGNOFF) sim signoff/crossings.toml stability noise trim delay \
 	    --corner ff_hot_low,ss_hot_low_rc,ff_cold_high_rc -j $(JOBS) --out build/crossings
+
+# ---------------------------------------------------------------------------
+# Latency of the front end against IREF, with IIN at the same current, for a
+# flash whose slices sit at different references (datasheet, section 5.8)
+# ---------------------------------------------------------------------------
+latency: layout
+	$(SIGNOFF) sim signoff/boltsense.toml frontend --corner tt,ss_hot \
+	    --at iref=3.75u,6u,8.25u -j $(JOBS) --out build/latency
+
+# ---------------------------------------------------------------------------
+# Wiring spread: the delay bench at ss_cold on the extracted core with its
+# wiring capacitance as extracted and scaled by the kit's high capacitance
+# corner (datasheet, section 5.2)
+# ---------------------------------------------------------------------------
+# The factors come from the kit's rescap/res_high__cap_high__lin.spice. 1.347
+# is cli2s_vpp, on the capacitance to substrate of the finger capacitors, and
+# 1.62 is cm3m2_vpp, metal3 over metal2 fingers, the largest factor of any
+# layer that the core draws (poly to metal4). The li, metal1 and metal2
+# finger capacitors themselves move by 1.115 to 1.225.
+WIRING_DIR    := build/wiring
+WIRING_SCALES ?= 1 1.347 1.62
+
+wiring: layout
+	$(SIGNOFF) extract signoff/core.toml bs_core
+	@for scale in $(WIRING_SCALES); do \
+	    $(PYTHON) benches/scale_wiring.py build/extracted/bs_core.spice $$scale \
+	        $(WIRING_DIR)/bs_core_x$$scale.spice || exit 1; \
+	done
+	@status=0; for scale in $(WIRING_SCALES); do \
+	    $(SIGNOFF) sim signoff/wiring.toml delay -D scale=$$scale --corner ss_cold \
+	        -j 1 --out $(WIRING_DIR)/x$$scale || status=1; \
+	done; exit $$status
 
 # ---------------------------------------------------------------------------
 # Datasheet plots, committed beside their generators

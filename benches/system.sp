@@ -11,7 +11,6 @@ bolt-sense system bench: calibration with the logic acting, then decisions
 .param iref     = 6u
 .param trelease = 20n
 .param tfirst   = 520n
-.param hold     = {24*period}
 .param edge     = 100p
 
 * ---------------------------------------------------------------------------
@@ -31,7 +30,23 @@ bolt-sense system bench: calibration with the logic acting, then decisions
 .param d8  =  0.1u
 .param d9  =  0.5u
 .param d10 = -0.5u
-.param tend = {tfirst+10*hold}
+
+* Level starts. The two overloads and the levels after them last 24 cycles,
+* 16 to recover and 8 judged. The small steps last 21 cycles, 13 to settle
+* and 8 judged.
+.param hold     = {24*period}
+.param short    = {21*period}
+.param s1       = {tfirst}
+.param s2       = {s1+hold}
+.param s3       = {s2+hold}
+.param s4       = {s3+hold}
+.param s5       = {s4+hold}
+.param s6       = {s5+short}
+.param s7       = {s6+short}
+.param s8       = {s7+short}
+.param s9       = {s8+short}
+.param s10      = {s9+short}
+.param tend     = {s10+short+0.4*period}
 
 * ---------------------------------------------------------------------------
 * Sources: Norton inputs, clock and reset through kit buffers
@@ -40,16 +55,16 @@ Vdd   vdd   0  {vdd}
 Vdig  vdig  0  {vdd}
 
 Iin   0 nin  PWL(0 {iref+d0}
-+ {tfirst}        {iref+d0}  {tfirst+edge}        {iref+d1}
-+ {tfirst+hold}   {iref+d1}  {tfirst+hold+edge}   {iref+d2}
-+ {tfirst+2*hold} {iref+d2}  {tfirst+2*hold+edge} {iref+d3}
-+ {tfirst+3*hold} {iref+d3}  {tfirst+3*hold+edge} {iref+d4}
-+ {tfirst+4*hold} {iref+d4}  {tfirst+4*hold+edge} {iref+d5}
-+ {tfirst+5*hold} {iref+d5}  {tfirst+5*hold+edge} {iref+d6}
-+ {tfirst+6*hold} {iref+d6}  {tfirst+6*hold+edge} {iref+d7}
-+ {tfirst+7*hold} {iref+d7}  {tfirst+7*hold+edge} {iref+d8}
-+ {tfirst+8*hold} {iref+d8}  {tfirst+8*hold+edge} {iref+d9}
-+ {tfirst+9*hold} {iref+d9}  {tfirst+9*hold+edge} {iref+d10})
++ {s1}        {iref+d0}  {s1+edge}        {iref+d1}
++ {s2}        {iref+d1}  {s2+edge}        {iref+d2}
++ {s3}        {iref+d2}  {s3+edge}        {iref+d3}
++ {s4}        {iref+d3}  {s4+edge}        {iref+d4}
++ {s5}        {iref+d4}  {s5+edge}        {iref+d5}
++ {s6}        {iref+d5}  {s6+edge}        {iref+d6}
++ {s7}        {iref+d6}  {s7+edge}        {iref+d7}
++ {s8}        {iref+d7}  {s8+edge}        {iref+d8}
++ {s9}        {iref+d8}  {s9+edge}        {iref+d9}
++ {s10}       {iref+d9}  {s10+edge}       {iref+d10})
 Vmin  nin   iin  0
 Rin   iin   0    5meg
 Cin   iin   0    0.2p
@@ -103,9 +118,15 @@ Vdec  outp cal_dec 0
 * ---------------------------------------------------------------------------
 .save v(clk) v(outp) v(cal_rstn) v(cal_done) v(park) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 +     i(vdd) i(vmin) i(vmref)
-.tran 20p {tend}
+.tran 20p {tend} 0 20p
 
+* ngspice lowers trtol from 7 to 1 for the whole circuit once any XSPICE
+* device is present, which costs about 30 % more time steps. The default is
+* restored, as in the benches without the logic, under the same 20 ps limit.
+* Device bypass stays off: it saved a fifth of the time, but the calibration
+* then ended at code 63 at ff_cold with 5 wrong decisions.
 .control
+set xtrtol=7
 run
 wrdata system.txt v(clk) v(outp) v(cal_rstn) v(cal_done) v(park) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vdd) i(vmin) i(vmref)
 .endc

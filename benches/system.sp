@@ -33,7 +33,8 @@ bolt-sense system bench: calibration with the logic acting, then decisions
 
 * Level starts. The two overloads and the levels after them last 24 cycles,
 * 16 to recover and 8 judged. The small steps last 21 cycles, 13 to settle
-* and 8 judged.
+* and 8 judged. The run goes on 0.4 cycles past the last level, so that the
+* last level's final decision, read 0.75 cycles after its edge, is in it.
 .param hold     = {24*period}
 .param short    = {21*period}
 .param s1       = {tfirst}

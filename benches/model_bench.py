@@ -8,7 +8,7 @@ import numpy as np
 
 from tripbench import environment, top_cell
 from boltsense import model
-from boltsense.measure import MeasurementError, clock_to_output, input_referred_rms
+from boltsense.measure import MeasurementError, bandwidth, clock_to_output, input_referred_rms
 from boltsense.session import Session, SimulationError
 
 PERIOD = 4e-9
@@ -16,15 +16,17 @@ IREF = 6e-6
 EDGE = 100e-12
 SOURCE_OHMS = 5e6
 
-# Overdrives in the order run, each reversed once each way. The first pair is
-# the one predicted; the others fit t0 and tau.
-PREDICTED = 0.1e-6
-FITTED = (0.3e-6, 1e-6, 3e-6)
-
-# Cycles with CLK stopped while the input settles. 0.1 uA gets the delay
-# bench's 40; the fit points take their overdrive as measured at the edge, so
+# Overdrives, each reversed once each way, smallest first. The checked points
+# are predicted by the model and never fitted. The fitted points bracket them,
+# so that t0 and tau describe the latch below the preamplifier's saturation,
+# which starts near 0.5 uA at ss_cold. 0.1 uA gets the delay bench's 40 cycles
+# of settling; the others take their overdrive as measured at the edge, where
 # 20 cycles (over six time constants) serve.
-SETTLE = {PREDICTED: 40, **{overdrive: 20 for overdrive in FITTED}}
+PREDICTED = 0.1e-6
+CHECKED = (0.05e-6, PREDICTED, 0.2e-6)
+FITTED = (0.035e-6, 0.3e-6)
+SETTLE = {PREDICTED: 40}
+SETTLE_OTHERS = 20
 RUN_BEFORE = 9
 RUN_AFTER = 3
 
@@ -85,13 +87,18 @@ SAVED = "clk outp iin iref i(vmin) i(vmref) xdut.xcore.lp xdut.xcore.ln"
 # Decks
 # ---------------------------------------------------------------------------
 
+def order():
+    """Checked and fitted overdrives, smallest first."""
+    return sorted({*CHECKED, *FITTED})
+
+
 def schedule():
     """Timed edges, the level reached before each, and CLK's stop windows."""
-    overdrives = [overdrive for overdrive in (PREDICTED, *FITTED) for _ in range(2)]
+    overdrives = [overdrive for overdrive in order() for _ in range(2)]
     edges, windows = [], []
     previous = (RUN_BEFORE - 3.5) * PERIOD
     for overdrive in overdrives:
-        edge = previous + (4 + SETTLE[overdrive]) * PERIOD
+        edge = previous + (4 + SETTLE.get(overdrive, SETTLE_OTHERS)) * PERIOD
         windows.append((previous + 3.25 * PERIOD, edge - 0.75 * PERIOD))
         edges.append(edge)
         previous = edge
@@ -124,7 +131,7 @@ def deck(env, body):
 # ---------------------------------------------------------------------------
 
 def small_signal(session, env):
-    """Transimpedance from IIN to the latch input, and the input-referred noise."""
+    """Transimpedance and bandwidth from IIN to the latch input, and the input-referred noise."""
     session.load(deck(env, SMALL_SIGNAL.format(iref=IREF)))
     session.command("noise v(xdut.xcore.lp, xdut.xcore.ln) iin dec 20 1k 1G")
     session.command("setplot noise1")
@@ -136,7 +143,7 @@ def small_signal(session, env):
     if not np.allclose([frequency[0], frequency[-1]], [1e3, 1e9], rtol=1e-9):
         raise MeasurementError(f"the noise sweep ran from {frequency[0]} to {frequency[-1]} Hz")
     noise = input_referred_rms(frequency, density, gain, frequency[0], frequency[-1])
-    return gain, noise
+    return gain, bandwidth(session.vector("frequency").real, response), noise
 
 
 def unit_current(session):
@@ -202,38 +209,42 @@ def main():
     swing = vdd / 2
 
     with Session(f"{env['dir']}/model.log") as session:
-        gain, noise = small_signal(session, env)
+        gain, band, noise = small_signal(session, env)
         unit = unit_current(session)
         pins = pin_voltages(session, vdd)
         measured = delays(session, env)
 
     print(f"gain_kohm = {gain / 1e3:.3f}")
+    print(f"frontend_bw_mhz = {band / 1e6:.3f}")
     print(f"noise_rms_na = {noise * 1e9:.3f}")
     print(f"iu_na = {unit * 1e9:.4f}")
     for name, volts in pins.items():
         print(f"pin_{name}_v = {volts:.4f}")
 
-    errors = {}
+    predicted, transistors, at_predicted = [], [], []
     for direction in ("rise", "fall"):
-        points = [(settled, delay) for name, nominal, settled, delay, _ in measured
-                  if name == direction and nominal != PREDICTED]
-        ((_, _, settled, transistors, _),) = [m for m in measured if m[0] == direction and m[1] == PREDICTED]
-        t0, tau = model.fit_regeneration([p[0] for p in points], [p[1] for p in points], gain, swing)
-        predicted = model.delay(settled, t0, tau, gain, swing)
-        errors[direction] = model.error_pct(predicted, transistors)
-
-        for name, nominal, settled_at, delay, imbalance in measured:
-            if name == direction:
-                label = f"{direction}_{nominal * 1e9:.0f}na"
-                print(f"delay_{label}_ns = {delay * 1e9:.4f}")
-                print(f"overdrive_{label}_na = {settled_at * 1e9:.2f}")
-                print(f"imbalance_{label}_mv = {imbalance * 1e3:.2f}")
+        runs = [m for m in measured if m[0] == direction]
+        fitted = [(settled, delay) for _, nominal, settled, delay, _ in runs if nominal in FITTED]
+        t0, tau = model.fit_regeneration([p[0] for p in fitted], [p[1] for p in fitted], gain, swing)
         print(f"t0_{direction}_ps = {t0 * 1e12:.2f}")
         print(f"tau_{direction}_ps = {tau * 1e12:.2f}")
-        print(f"model_{direction}_ns = {predicted * 1e9:.4f}")
-        print(f"error_{direction}_pct = {errors[direction]:.2f}")
 
-    print(f"delay_error_pct = {max(errors.values()):.2f}")
+        for _, nominal, settled, delay, imbalance in runs:
+            label = f"{direction}_{nominal * 1e9:.0f}na"
+            print(f"delay_{label}_ns = {delay * 1e9:.4f}")
+            print(f"overdrive_{label}_na = {settled * 1e9:.2f}")
+            print(f"imbalance_{label}_mv = {imbalance * 1e3:.2f}")
+            if nominal in CHECKED:
+                estimate = model.delay(settled, t0, tau, gain, swing)
+                print(f"model_{label}_ns = {estimate * 1e9:.4f}")
+                print(f"error_{label}_pct = {model.signed_error_pct(estimate, delay):.2f}")
+                predicted.append(estimate)
+                transistors.append(delay)
+                if nominal == PREDICTED:
+                    at_predicted.append((estimate, delay))
+
+    print(f"delay_error_pct = {model.largest_error_pct(*zip(*at_predicted)):.2f}")
+    print(f"model_span_pct = {model.largest_error_pct(predicted, transistors):.2f}")
 
 
 if __name__ == "__main__":

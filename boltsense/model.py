@@ -11,6 +11,10 @@ BITS = 6
 START_CODE = 1 << (BITS - 1)
 VOTES = 8
 MAJORITY = 5
+PERIOD = 4e-9
+
+# Idle cycles of the search before the votes of bits 5 to 0
+SETTLE = (2, 10, 8, 6, 5, 4)
 
 
 class ModelError(Exception):
@@ -88,10 +92,20 @@ class Trim:
 # Comparator
 # ---------------------------------------------------------------------------
 
-class Comparator:
-    """Decides AIN larger when IIN - IREF + trim - offset + noise > 0."""
+def vote_correlation(bandwidth, period=PERIOD):
+    """Correlation of first-order noise of the given bandwidth between decisions a period apart."""
+    bandwidth = _real("bandwidth", bandwidth, positive=True)
+    return math.exp(-2 * math.pi * bandwidth * _real("period", period, positive=True))
 
-    def __init__(self, offset, trim, noise_rms=0.0, rng=None):
+
+class Comparator:
+    """Decides AIN larger when IIN - IREF + trim - offset + noise > 0.
+
+    The noise is a first-order process sampled once a clock period: successive
+    decisions see noise correlated by `correlation`, and idle cycles let it decay.
+    """
+
+    def __init__(self, offset, trim, noise_rms=0.0, rng=None, correlation=0.0):
         self.offset = _real("offset", offset)
         self.trim = trim
         self.noise_rms = _real("noise_rms", noise_rms)
@@ -99,17 +113,43 @@ class Comparator:
             raise ModelError(f"noise_rms {noise_rms!r} is negative")
         if self.noise_rms > 0 and rng is None:
             raise ModelError("a noisy comparator needs a seeded generator")
+        self.correlation = _real("correlation", correlation)
+        if not 0 <= self.correlation <= 1:
+            raise ModelError(f"correlation {correlation!r} lies outside 0 to 1")
         self.rng = rng
+        self.state = None
+        self.idle = 0
+
+    def wait(self, cycles):
+        """Let clock cycles pass with no decision that counts."""
+        if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles < 0:
+            raise ModelError(f"{cycles!r} is not a number of cycles")
+        self.idle += int(cycles)
+
+    def noise(self):
+        """Noise at the next decision, one period after the last plus the idle cycles."""
+        if self.noise_rms == 0:
+            self.idle = 0
+            return 0.0
+
+        # One draw a decision, so that zero correlation repeats independent votes
+        fresh = self.rng.normal(0.0, self.noise_rms)
+        if self.state is None:
+            self.state = fresh
+        else:
+            kept = self.correlation ** (self.idle + 1)
+            self.state = kept * self.state + math.sqrt(1 - kept * kept) * fresh
+        self.idle = 0
+        return self.state
 
     def margin(self, difference, code, park):
         return _real("difference", difference) + self.trim.current(code, park) - self.offset
 
     def decide(self, difference, code, park):
-        noise = self.rng.normal(0.0, self.noise_rms) if self.noise_rms > 0 else 0.0
-        return self.margin(difference, code, park) + noise > 0
+        return self.margin(difference, code, park) + self.noise() > 0
 
     def probability(self, difference, code, park):
-        """Probability of a decision for AIN larger."""
+        """Probability of a single decision for AIN larger."""
         margin = self.margin(difference, code, park)
         if self.noise_rms == 0:
             return float(margin > 0)
@@ -124,22 +164,29 @@ class Comparator:
 # Calibration search
 # ---------------------------------------------------------------------------
 
-def calibrate(comparator, votes=VOTES, majority=MAJORITY):
+def majority(comparator, difference, code, park, votes=VOTES, needed=MAJORITY):
+    """A vote of consecutive decisions: AIN larger when `needed` or more of them say so."""
+    return sum(comparator.decide(difference, code, park) for _ in range(votes)) >= needed
+
+
+def calibrate(comparator, votes=VOTES, needed=MAJORITY, settle=SETTLE):
     """Successive approximation from code 100000, PARK asserted, inputs equal."""
+    if len(settle) != BITS:
+        raise ModelError(f"{len(settle)} settling counts, expected {BITS}")
     code = START_CODE
-    for bit in range(BITS - 1, -1, -1):
+    for bit, cycles in zip(range(BITS - 1, -1, -1), settle):
         code |= 1 << bit
-        ones = sum(comparator.decide(0.0, code, True) for _ in range(votes))
-        if ones >= majority:
+        comparator.wait(cycles)
+        if majority(comparator, 0.0, code, True, votes, needed):
             code &= ~(1 << bit)
     return code
 
 
-def residuals(offsets, trim, noise_rms, rng):
+def residuals(offsets, trim, noise_rms, rng, correlation=0.0):
     """Residual after calibration for each offset before trim, noise acting on the votes."""
     result = []
     for offset in offsets:
-        comparator = Comparator(offset, trim, noise_rms, rng)
+        comparator = Comparator(offset, trim, noise_rms, rng, correlation)
         result.append(comparator.residual(calibrate(comparator)))
     return np.array(result)
 
@@ -187,7 +234,23 @@ def fit_regeneration(overdrives, delays, gain, swing):
     return float(t0), float(tau)
 
 
+def signed_error_pct(model, transistors):
+    """The model's error against the transistors, %, positive where the model reads slow."""
+    transistors = _real("transistors", transistors, positive=True)
+    return 100 * (_real("model", model) - transistors) / transistors
+
+
 def error_pct(model, transistors):
     """Magnitude of the model's error against the transistors, %."""
-    transistors = _real("transistors", transistors, positive=True)
-    return 100 * abs(_real("model", model) - transistors) / transistors
+    return abs(signed_error_pct(model, transistors))
+
+
+def largest_error_pct(models, transistors):
+    """Largest magnitude of the model's errors over paired points, %."""
+    try:
+        pairs = list(zip(models, transistors, strict=True))
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"model and transistor figures do not pair ({error})") from error
+    if not pairs:
+        raise ModelError("no points to compare")
+    return max(error_pct(model, transistor) for model, transistor in pairs)

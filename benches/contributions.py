@@ -151,7 +151,8 @@ def main():
         scratch = tempfile.mkdtemp(prefix=f"{corner}_", dir=out)
         jobs = [(header, cells, vdd, group, arguments.first_seed + k, scratch)
                 for group in GROUPS for k in range(arguments.samples)]
-        with ProcessPoolExecutor(arguments.jobs) as pool:
+        # libngspice is loaded once a process, so every sample gets its own
+        with ProcessPoolExecutor(arguments.jobs, max_tasks_per_child=1) as pool:
             offsets = list(pool.map(one_sample, jobs))
         for group in GROUPS:
             values = np.array([o for (_, _, _, g, _, _), o in zip(jobs, offsets) if g == group])

@@ -44,11 +44,14 @@ Cwn   outn  0  10f
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
-* KLU has no noise analysis, hence the sparse solver.
+* KLU has no noise analysis, hence the sparse solver. The summary point
+* of the noise analysis leaves each device's integrated noise in noise2.
 .options sparse
 
 .control
-noise v(xdut.xcore.lp, xdut.xcore.ln) iin dec 20 1k 1G
+noise v(xdut.xcore.lp, xdut.xcore.ln) iin dec 20 1k 1G 1
+setplot noise2
+print all > noise_devices.txt
 setplot noise1
 wrdata noise.txt onoise_spectrum
 ac dec 20 1k 1G

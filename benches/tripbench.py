@@ -24,7 +24,7 @@ STEPS = 12
 WIDENINGS = 3
 
 # Nominal DAC unit and its spread over corners and samples
-UNIT = 10.2e-9
+UNIT = 9.6e-9
 UNIT_SPREAD = 0.1
 
 # The third edge rises at 2.5 periods and CLK falls at 3. OUTP is read 1.8 ns

@@ -33,7 +33,7 @@ XMLC4   lc3   NB   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.
 XMPL1   PBL   PBL  VDD   VDD  sky130_fd_pr__pfet_01v8  w=5   l=8  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ copy of a bleed finger
 XMPL2   PBL   PBL  VDD   VDD  sky130_fd_pr__pfet_01v8  w=5   l=8  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ copy of a bleed finger
 
-* PB: a string of nineteen into 30 unit copies, IB / 680
+* PB: a string of seventeen into 30 unit copies, about IB / 625
 XMU1    PB    NB   u1    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
 XMU2    u1    NB   u2    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
 XMU3    u2    NB   u3    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
@@ -49,7 +49,8 @@ XMU12   u11   NB   u12   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.
 XMU13   u12   NB   u13   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
 XMU14   u13   NB   u14   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
 XMU15   u14   NB   u15   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
-XMU16   u15   NB   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU16   u15   NB   u16   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
+XMU17   u16   NB   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
 
 XMP1    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
 XMP2    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio

@@ -1,9 +1,11 @@
 * ---------------------------------------------------------------------------
 * bs_preamp.spice  low-gain NMOS preamplifier between Wilson and latch
 * ---------------------------------------------------------------------------
-* OUTP - OUTN follows INP - INN with a gain near 4. The loads are PMOS in
-* triode, gates at VSS, so the outputs sit about 0.2 V below VDD and the
-* input pair stays saturated with VA and VB near 1.4 V.
+* OUTP - OUTN follows INP - INN with a gain near 5 at every corner. The loads
+* are PMOS in triode whose gate PBP copies a diode at 6 uA from NB: each
+* side's eight units could carry 11 uA saturated and carry 9 uA, so the
+* gain is set by ratios and the outputs sit 0.2 V below VDD. Loads with
+* their gates at VSS gave 2.6 at ff_cold and 7.7 at ss_cold.
 
 .subckt bs_preamp VDD VSS INP INN OUTP OUTN NB
 
@@ -13,11 +15,28 @@ XMIPB OUTN  INP   S     VSS   sky130_fd_pr__nfet_01v8_lvt w=4    l=1   ad=1.16  
 XMINA OUTP  INN   S     VSS   sky130_fd_pr__nfet_01v8_lvt w=4    l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMINB OUTP  INN   S     VSS   sky130_fd_pr__nfet_01v8_lvt w=4    l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* Loads
-XMLPA OUTP  VSS   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.5  l=1.2 ad=0.145 as=0.145 pd=1.58   ps=1.58    $ about 25 kOhm at 9 uA in two fingers: gain near 4
-XMLPB OUTP  VSS   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.5  l=1.2 ad=0.145 as=0.145 pd=1.58   ps=1.58
-XMLNA OUTN  VSS   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.5  l=1.2 ad=0.145 as=0.145 pd=1.58   ps=1.58
-XMLNB OUTN  VSS   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.5  l=1.2 ad=0.145 as=0.145 pd=1.58   ps=1.58
+* Loads and their gate bias
+XMLP1 OUTP  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58    $ 16 um2 a side in eight units: 2.1 mV of pair mismatch, 1.2 mV at the input
+XMLP2 OUTP  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMLP3 OUTP  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMLP4 OUTP  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMLP5 OUTP  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMLP6 OUTP  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMLP7 OUTP  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMLP8 OUTP  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMLN1 OUTN  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMLN2 OUTN  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMLN3 OUTN  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMLN4 OUTN  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMLN5 OUTN  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMLN6 OUTN  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMLN7 OUTN  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMLN8 OUTN  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMPD1 PBP   PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.1  l=2    ad=0.319 as=0.319 pd=2.78   ps=2.78    $ 1.1 times half a side's units at 6 uA: the loads run at 0.82 of saturation
+XMPD2 PBP   PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.1  l=2    ad=0.319 as=0.319 pd=2.78   ps=2.78
+XMPD3 PBP   PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.1  l=2    ad=0.319 as=0.319 pd=2.78   ps=2.78
+XMPD4 PBP   PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.1  l=2    ad=0.319 as=0.319 pd=2.78   ps=2.78
+XMPS  PBP   NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58    $ NB unit, 6 uA
 
 * Tail, three bias units
 XMT1  S     NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 6 uA each, 18 uA in all

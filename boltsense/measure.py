@@ -305,3 +305,51 @@ def read_prints(text):
             raise MeasurementError(f"{name} printed as {figures[name]} and as {value}")
         figures[name] = value
     return figures
+
+
+# ---------------------------------------------------------------------------
+# Noise by block
+# ---------------------------------------------------------------------------
+
+_DEVICE_TOTAL = re.compile(r"^onoise_total\.(\S+) = (\S+)$")
+_NOISE_SOURCE = re.compile(r"\.(1overf|id|igb|igd|igs|rb\w+|rd|rg|rs)$")
+
+
+def noise_shares(text, blocks):
+    """Share of the integrated output noise power of each block, by instance path.
+
+    text is ngspice's print of the noise2 plot; blocks maps a name to a path
+    prefix such as "xdut.xcore.xwa". Devices under no prefix go to "other".
+    """
+    total = None
+    power = dict.fromkeys([*blocks, "other"], 0.0)
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("onoise_total = "):
+            try:
+                total = _real("onoise_total", float(line.split("=")[1]))
+            except ValueError as error:
+                raise MeasurementError(f"unparsed noise line: {line!r}") from error
+            continue
+        if not line.startswith("onoise_total.") or _NOISE_SOURCE.search(line.split(" =")[0]):
+            continue
+        match = _DEVICE_TOTAL.match(line)
+        if match is None:
+            raise MeasurementError(f"unparsed noise line: {line!r}")
+        # A MOSFET inside a kit subcircuit reads m.PATH.mMODEL, anything else its own name
+        name = match.group(1)
+        device = re.match(r"^m\.(\S+?)\.m[^.]+$", name)
+        path = device.group(1) if device else name
+        try:
+            value = _real(name, float(match.group(2)))
+        except ValueError as error:
+            raise MeasurementError(f"unparsed noise line: {line!r}") from error
+        owner = next((name for name, prefix in blocks.items()
+                      if path == prefix or path.startswith(prefix + ".")), "other")
+        power[owner] += value ** 2
+    if total is None or total <= 0:
+        raise MeasurementError("no onoise_total in the noise summary")
+    summed = sum(power.values())
+    if abs(summed - total ** 2) > 1e-3 * total ** 2:
+        raise MeasurementError(f"device noise sums to {summed ** 0.5:.4e}, total is {total:.4e}")
+    return {name: value / summed for name, value in power.items()}

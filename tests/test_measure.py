@@ -9,7 +9,8 @@ import pytest
 
 from boltsense.measure import (MeasurementError, TripOutOfRange, bandwidth, clock_to_output,
                                crossings, group_delay, input_referred_rms,
-                               integrated_rms, read_prints, read_wrdata, search_trip, worst)
+                               integrated_rms, noise_shares, read_prints, read_wrdata, search_trip,
+                               worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -281,3 +282,52 @@ def test_prints():
 def test_bad_prints_fail(text):
     with pytest.raises(MeasurementError):
         read_prints(text)
+
+
+# ---------------------------------------------------------------------------
+# Noise by block
+# ---------------------------------------------------------------------------
+
+NOISE_BLOCKS = {"wilson_a": "xdut.xcore.xwa", "core": "xdut.xcore", "trim": "xdut.xtrim"}
+
+
+def noise_summary(*devices, total=None):
+    """A noise2 print with the given (name, rms) pairs and their total."""
+    if total is None:
+        total = math.sqrt(sum(value ** 2 for _, value in devices))
+    lines = [f"onoise_total = {total:.9e}"]
+    for name, value in devices:
+        lines.append(f"onoise_total.{name} = {value:.9e}")
+        lines.append(f"onoise_total.{name}.id = {value * 0.9:.9e}")
+        lines.append(f"onoise_total.{name}.1overf = {value * 0.1:.9e}")
+    return "\n".join(lines)
+
+
+def test_noise_shares_known_answer():
+    text = noise_summary(("m.xdut.xcore.xwa.xm1a.msky130_fd_pr__nfet_01v8_lvt", 3e-3),
+                         ("m.xdut.xcore.xpre.xmipa.msky130_fd_pr__nfet_01v8_lvt", 4e-3),
+                         ("rin", 0.0))
+    shares = noise_shares(text, NOISE_BLOCKS)
+    assert shares["wilson_a"] == pytest.approx(9 / 25)
+    assert shares["core"] == pytest.approx(16 / 25)
+    assert shares["trim"] == 0 and shares["other"] == 0
+
+
+def test_noise_shares_either_order():
+    first = ("m.xdut.xtrim.xpa.xm2.msky130_fd_pr__pfet_01v8", 1e-3)
+    second = ("m.xdut.xcore.x12.msky130_fd_pr__nfet_01v8", 2e-3)
+    for devices in ((first, second), (second, first)):
+        shares = noise_shares(noise_summary(*devices), NOISE_BLOCKS)
+        assert shares["trim"] == pytest.approx(0.2)
+        assert shares["core"] == pytest.approx(0.8)
+
+
+def test_noise_shares_garbled():
+    good = noise_summary(("m.xdut.xtrim.x1.msky130_fd_pr__pfet_01v8", 1e-3))
+    with pytest.raises(MeasurementError):
+        noise_shares(good.replace("= 1.0", "= one"), NOISE_BLOCKS)
+    with pytest.raises(MeasurementError):
+        noise_shares("\n".join(good.splitlines()[1:]), NOISE_BLOCKS)
+    with pytest.raises(MeasurementError):
+        noise_shares(noise_summary(("m.xdut.xtrim.x1.msky130_fd_pr__pfet_01v8", 1e-3), total=2e-3),
+                     NOISE_BLOCKS)

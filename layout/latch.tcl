@@ -21,19 +21,19 @@ namespace eval bs_latch {
         XM1/XM2      {nfet_01v8_lvt  3     0.6   2}
         XM3/XM4      {nfet_01v8      1     0.3   1}
         XM5/XM6      {pfet_01v8      1     0.15  1}
-        XR1/XR2      {pfet_01v8      0.5   0.15  1}
-        XR3/XR4      {pfet_01v8      0.5   0.15  1}
-        XCI1N        {nfet_01v8      0.84  0.15  1}
+        XR1/XR2      {pfet_01v8      1.5   0.15  1}
+        XR3/XR4      {pfet_01v8      0.75  0.15  1}
+        XCI1N        {nfet_01v8      1.68  0.15  1}
         XCI1P        {pfet_01v8      1.68  0.15  1}
         XCI2N        {nfet_01v8      2.52  0.15  1}
         XCI2P        {pfet_01v8      5.04  0.15  1}
         XBN1N/XBP1N  {nfet_01v8      0.42  0.15  1}
-        XBN1P/XBP1P  {pfet_01v8      0.84  0.15  1}
-        XBN2N/XBP2N  {nfet_01v8      0.84  0.15  1}
-        XBN2P/XBP2P  {pfet_01v8      1.68  0.15  1}
-        XSN1/XSN3    {nfet_01v8      1     0.15  1}
-        XSP1/XSP3    {pfet_01v8      1     0.15  1}
-        XSN2/XSN4    {nfet_01v8      1     0.15  1}
+        XBN1P/XBP1P  {pfet_01v8      1.68  0.15  1}
+        XBN2N/XBP2N  {nfet_01v8      1.68  0.15  1}
+        XBN2P/XBP2P  {pfet_01v8      1.26  0.15  1}
+        XSN1/XSN3    {nfet_01v8      2     0.15  1}
+        XSP1/XSP3    {pfet_01v8      1.68  0.15  1}
+        XSN2/XSN4    {nfet_01v8      2     0.15  1}
         XSP2/XSP4    {pfet_01v8      1     0.15  1}
     }
 }
@@ -292,9 +292,15 @@ proc bs_latch::draw_part {} {
     # above the QP run, so that both outputs see the same neighbours.
     set sr_riser [expr {$q1 + 0.5}]
     wire m1 [sx bias2 r] $bus_y $sr_riser $bus_y
-    jumper $sr_riser $sr_vss_y $sr_riser $bus_y
-    via $sr_riser -$sr_vss_y
-    wire m2 $sr_riser $sr_vss_y $sr_riser [expr {$qp_y + 0.6}]
+    jumper $sr_riser 0 $sr_riser $bus_y
+    wire m2 $sr_riser 0 $sr_riser [expr {$qp_y + 0.6}]
+
+    # One substrate rail on the centre line serves both halves' columns,
+    # so that their wide NMOS fit between it and the gate lines.
+    set sr_join [expr {$col1 - 0.7}]
+    rail p [expr {$col1 - 0.4}] [expr {[gx col4n1] + 0.6}] 0
+    wire m1 $sr_join 0 $sr_riser 0
+    wire m1 $sr_join -$sr_vss_y $sr_join $sr_vss_y
     foreach s {1 -1} {
         set x [expr {$s > 0 ? $island_right - 0.1 : $ci2 + 0.75}]
         set y [expr {$s * $vdd_y}]
@@ -303,8 +309,7 @@ proc bs_latch::draw_part {} {
         wire m1 [expr {$tap_left - 0.2}] $y $band_right $y
         rail p 2.0 [expr {$island_right - 0.5}] [expr {$s * $vss_y}]
         set y [expr {$s * $sr_vss_y}]
-        rail p [expr {$col1 - 0.4}] [expr {[gx col4n1] + 0.6}] $y
-        wire m1 [gx pair5] $y $sr_riser $y
+        wire m1 [gx pair5] $y $sr_join $y
     }
 
     # VSS shields on both sides of the XN and XP crossing. Unshielded, the
@@ -494,7 +499,7 @@ proc bs_latch::draw_part {} {
         wire m1 [gx col4n$s] [expr {$m * $t1}] $q2 [expr {$m * $t1}]
         wire m1 [sx col3n$s r] [gy col3n$s] [sx col4n$s l] [gy col3n$s]
         foreach {name side} {col1n l col2n l col4n r} {
-            extend $name$s $side $m [expr {$s * $sr_vss_y}]
+            extend $name$s $side $m 0
         }
         foreach {name side} {col1p l col2p l col3p r col4p l} {
             extend $name$s $side $s [expr {$s * $vdd_y}]

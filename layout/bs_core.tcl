@@ -174,27 +174,81 @@ path metal3 $wire [list $lane $y2 $x2 $y2]
 # ---------------------------------------------------------------------------
 # Supplies: metal3 rails above and below, metal4 drops to the pads
 # ---------------------------------------------------------------------------
+# The Wilson pair and the latch each get their own pair of rails, joined
+# only at the ports on the left, so that the latch's switching current does
+# not flow along the Wilson stages' supply. The latch's rails run outside.
 set left   [expr {-$margin}]
 set right  [expr {$width + $gap + $lx2 - $lx1 + $margin}]
 set top    [expr {max($height, [lindex $corner(back) 1] + $ly2 - $ly1) + $margin}]
 set bottom [expr {min(0.0, [lindex $corner(back) 1]) - $margin}]
-rect metal3 $left [expr {$top - $rail / 2}] $right [expr {$top + $rail / 2}]
-rect metal3 $left [expr {$bottom - $rail / 2}] $right [expr {$bottom + $rail / 2}]
-foreach {net level} [list VDD $top VSS $bottom] {
+set outer  [expr {2.0 * $rail}]
+set level(VDD,front) $top
+set level(VSS,front) $bottom
+set level(VDD,back)  [expr {$top + $outer}]
+set level(VSS,back)  [expr {$bottom - $outer}]
+set split [expr {$width + $gap / 2.0}]
+foreach net {VDD VSS} {
+    lassign [list $level($net,front) $level($net,back)] inner outside
+    rect metal3 $left [expr {$inner - $rail / 2}] $split [expr {$inner + $rail / 2}]
+    rect metal3 $left [expr {$outside - $rail / 2}] $right [expr {$outside + $rail / 2}]
+    rect metal3 $left [expr {min($inner, $outside) - $rail / 2}] [expr {$left + 2.0}] \
+        [expr {max($inner, $outside) + $rail / 2}]
     foreach part {front back} {
         lassign [at $part $net] x y
         stack $x $y metal4
-        path metal4 $wire [list $x $y $x $level]
-        via3_at $x $level
+        path metal4 $wire [list $x $y $x $level($net,$part)]
+        via3_at $x $level($net,$part)
     }
 }
+
+# ---------------------------------------------------------------------------
+# Guard ring: substrate taps round the latch part, tied to its VSS rail
+# ---------------------------------------------------------------------------
+proc tap_strip {x1 y1 x2 y2} {
+    set horizontal [expr {abs($x2 - $x1) >= abs($y2 - $y1)}]
+    if {!$horizontal} {
+        lassign [list $y1 $x1 $y2 $x2] x1 y1 x2 y2
+    }
+    set c [expr {($y1 + $y2) / 2.0}]
+    set h [expr {abs($y2 - $y1) / 2.0}]
+    foreach {layer u1 v1 u2 v2} [list psc [expr {$x1 + 0.12}] -0.085 [expr {$x2 - 0.12}] 0.085 \
+            li [expr {$x1 + 0.04}] -0.085 [expr {$x2 - 0.04}] 0.085 \
+            psd $x1 -$h $x2 $h \
+            mcon [expr {$x1 + 0.2}] -0.085 [expr {$x2 - 0.2}] 0.085 \
+            metal1 $x1 -0.2 $x2 0.2] {
+        if {$horizontal} {
+            rect $layer $u1 [expr {$c + $v1}] $u2 [expr {$c + $v2}]
+        } else {
+            rect $layer [expr {$c + $v1}] $u1 [expr {$c + $v2}] $u2
+        }
+    }
+}
+
+set ring_gap 1.0
+lassign $corner(back) bx by
+set ring_left   [expr {$bx - $ring_gap}]
+set ring_right  [expr {$bx + $lx2 - $lx1 + $ring_gap}]
+set ring_bottom [expr {$by - $ring_gap}]
+set ring_top    [expr {$by + $ly2 - $ly1 + $ring_gap}]
+foreach y [list $ring_bottom $ring_top] {
+    tap_strip [expr {$ring_left - 0.205}] [expr {$y - 0.205}] [expr {$ring_right + 0.205}] [expr {$y + 0.205}]
+}
+foreach x [list $ring_left $ring_right] {
+    tap_strip [expr {$x - 0.205}] [expr {$ring_bottom - 0.205}] [expr {$x + 0.205}] [expr {$ring_top + 0.205}]
+}
+set x [expr {($ring_left + $ring_right) / 2.0}]
+set v [expr {$via / 2.0}]
+rect via1 [expr {$x - $v}] [expr {$ring_bottom - $v}] [expr {$x + $v}] [expr {$ring_bottom + $v}]
+stack $x $ring_bottom metal3
+path metal2 $wire [list $x $ring_bottom $x $level(VSS,back)]
+stack $x $level(VSS,back) metal3
 
 # ---------------------------------------------------------------------------
 # Ports, in the schematic's order, and probed inner nets
 # ---------------------------------------------------------------------------
 set index 0
-port_label VDD metal3 [expr {$left + 1.0}] $top    [incr index]
-port_label VSS metal3 [expr {$left + 1.0}] $bottom [incr index]
+port_label VDD metal3 [expr {$left + 1.0}] $level(VDD,back) [incr index]
+port_label VSS metal3 [expr {$left + 1.0}] $level(VSS,back) [incr index]
 foreach {net part} {AIN front AREF front CLK back NB front PBL front QP back QN back} {
     lassign [at $part $net] x y
     if {$net ne "NB"} {

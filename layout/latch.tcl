@@ -74,6 +74,21 @@ proc bs_latch::jumper {args} {
     wire m2 {*}$args
 }
 
+# Two cuts side by side, where a connection lands on a supply rail
+proc bs_latch::rail_via {x y} {
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - 0.32}] [expr {$y - 0.16}] [expr {$x + 0.32}] [expr {$y + 0.16}]
+    }
+    rect via1 [expr {$x - 0.29}] [expr {$y - 0.13}] [expr {$x + 0.29}] [expr {$y + 0.13}]
+}
+
+# Jumper whose far end lands on a supply rail
+proc bs_latch::drop {x1 y1 x2 y2} {
+    via $x1 $y1
+    rail_via $x2 $y2
+    wire m2 $x1 $y1 $x2 $y2
+}
+
 # Substrate (p) or well (n) tap with contacts along its long side
 proc bs_latch::tap {kind x1 y1 x2 y2} {
     set horizontal [expr {abs($x2 - $x1) >= abs($y2 - $y1)}]
@@ -292,7 +307,7 @@ proc bs_latch::draw_part {} {
     # above the QP run, so that both outputs see the same neighbours.
     set sr_riser [expr {$q1 + 0.5}]
     wire m1 [sx bias2 r] $bus_y $sr_riser $bus_y
-    jumper $sr_riser 0 $sr_riser $bus_y
+    drop $sr_riser 0 $sr_riser $bus_y
     wire m2 $sr_riser 0 $sr_riser [expr {$qp_y + 0.6}]
 
     # One substrate rail on the centre line serves both halves' columns,
@@ -421,8 +436,8 @@ proc bs_latch::draw_part {} {
         via [sx $name $side] 0
     }
     wire m2 [sx tail r] 0 [sx pair4 r] 0
-    jumper [sx tail l] [sy tail -1] [sx tail l] $bus_y
-    via [sx tail l] $ci_vss_y
+    drop [sx tail l] [sy tail -1] [sx tail l] $bus_y
+    rail_via [sx tail l] $ci_vss_y
     foreach s {1 -1} {
         set m [expr {-$s}]
         set y0 [expr {$s * $t0}]
@@ -512,9 +527,9 @@ proc bs_latch::draw_part {} {
     set lp_pad [expr {([gx load2] + [gx load3]) / 2.0}]
     set vdd_pad [gx col2p1]
     set vss_pad [expr {$lp_pad - 3.0}]
-    via $vdd_pad $vdd_y
+    rail_via $vdd_pad $vdd_y
     wire m2 $vdd_pad $vdd_y $vdd_pad [expr {$top - 0.5}]
-    via $vss_pad $bus_y
+    rail_via $vss_pad $bus_y
     wire m2 $vss_pad $bus_y $vss_pad [expr {0.5 - $top}]
     set edge [expr {$top - 0.5}]
     set end [expr {$right - 0.5}]

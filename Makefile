@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/boltsense.toml signoff/core.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all setup demo test pytest signoff sweeps crossings datasheet records layout clean
+.PHONY: all setup demo test pytest signoff sweeps crossings symmetry datasheet records layout clean
 
 all: cosim layout
 
@@ -75,6 +75,13 @@ sweeps: cosim layout
 crossings: layout
 	$(SIGNOFF) sim signoff/crossings.toml stability noise trim delay \
 	    --corner ff_hot_low,ss_hot_low_rc,ff_cold_high_rc -j $(JOBS) --out build/crossings
+
+# ---------------------------------------------------------------------------
+# Symmetry: trip points of the extracted core at a held code, against the
+# same core with each side's wiring capacitances copied onto the other
+# ---------------------------------------------------------------------------
+symmetry: cosim layout
+	$(SIGNOFF) sim benches/symmetry.toml symmetry --corner tt,ff_cold -j $(JOBS) --out build/symmetry
 
 # ---------------------------------------------------------------------------
 # Datasheet plots, committed beside their generators

@@ -41,11 +41,11 @@ XBP2N SP    XPB   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.487
 XBP2P SP    XPB   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1
 
 * NAND SR stage
-XSP1  QP    SN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94   $ set device, as wide as the half's rows allow
+XSP1  QP    SN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58   $ set device, the widest that the half's rows hold: each output edge starts here
 XSP2  QP    QN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XSN1  QP    SN    SA    VSS   sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ stack twice the pull-ups' width: a falling output waits on the other NAND
 XSN2  SA    QN    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XSP3  QN    SP    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94
+XSP3  QN    SP    VDD   VDD   sky130_fd_pr__pfet_01v8     w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58
 XSP4  QN    QP    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XSN3  QN    SP    SB    VSS   sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XSN4  SB    QP    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58

@@ -32,7 +32,7 @@ namespace eval bs_latch {
         XBN2N/XBP2N  {nfet_01v8      1.68  0.15  1}
         XBN2P/XBP2P  {pfet_01v8      1.26  0.15  1}
         XSN1/XSN3    {nfet_01v8      2     0.15  1}
-        XSP1/XSP3    {pfet_01v8      1.68  0.15  1}
+        XSP1/XSP3    {pfet_01v8      2.5   0.15  1}
         XSN2/XSN4    {nfet_01v8      2     0.15  1}
         XSP2/XSP4    {pfet_01v8      1     0.15  1}
     }
@@ -198,8 +198,8 @@ proc bs_latch::draw_part {} {
     array unset generated
 
     # Levels above the centre line
-    set top       8.75
-    set vdd_y     6.35
+    set top       9.55
+    set vdd_y     7.15
     set vss_y     4.6
     set lp_y      2.85
     set va_y      2.35
@@ -211,7 +211,7 @@ proc bs_latch::draw_part {} {
     set island_y  1.025
     set sr_vss_y  1.1
     set ci_vss_y  -4.6
-    set bus_y     -7.4
+    set bus_y     -7.9
     set base $top
 
     set checking [drc status]
@@ -279,7 +279,7 @@ proc bs_latch::draw_part {} {
     }
     set q1 [expr {[gx col4n1] + 1.0}]
     set q2 [expr {$q1 + 1.0}]
-    set qp_y [gy col3p1]
+    set qp_y [gy col4p1]
     set band_right [expr {[gx col4p1] + 0.6}]
     set right [expr {max($band_right + 2.0, $q2 + 2.0)}]
 
@@ -319,7 +319,7 @@ proc bs_latch::draw_part {} {
     foreach s {1 -1} {
         set x [expr {$s > 0 ? $island_right - 0.1 : $ci2 + 0.75}]
         set y [expr {$s * $vdd_y}]
-        rect nwell $x [expr {$s * 3.5}] $band_right [expr {$s * 6.75}]
+        rect nwell $x [expr {$s * 3.5}] $band_right [expr {$s * 7.55}]
         rail n [expr {$x + 0.2}] [expr {$band_right - 0.2}] $y
         wire m1 [expr {$tap_left - 0.2}] $y $band_right $y
         rail p 2.0 [expr {$island_right - 0.5}] [expr {$s * $vss_y}]

@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/boltsense.toml signoff/core.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all setup demo test pytest signoff sweeps crossings contributions latency wiring datasheet records layout clean
+.PHONY: all setup demo test pytest signoff sweeps crossings contributions latency wiring symmetry datasheet records layout clean
 
 all: cosim layout
 
@@ -115,6 +115,13 @@ wiring: layout
 	    $(SIGNOFF) sim signoff/wiring.toml delay -D scale=$$scale --corner ss_cold \
 	        -j 1 --out $(WIRING_DIR)/x$$scale || status=1; \
 	done; exit $$status
+
+# ---------------------------------------------------------------------------
+# Symmetry: trip points of the extracted core at a held code, against the
+# same core with each side's wiring capacitances copied onto the other
+# ---------------------------------------------------------------------------
+symmetry: cosim layout
+	$(SIGNOFF) sim benches/symmetry.toml symmetry --corner tt,ff_cold -j $(JOBS) --out build/symmetry
 
 # ---------------------------------------------------------------------------
 # Datasheet plots, committed beside their generators

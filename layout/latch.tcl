@@ -21,19 +21,19 @@ namespace eval bs_latch {
         XM1/XM2      {nfet_01v8_lvt  3     0.6   2}
         XM3/XM4      {nfet_01v8      1     0.3   1}
         XM5/XM6      {pfet_01v8      1     0.15  1}
-        XR1/XR2      {pfet_01v8      0.5   0.15  1}
-        XR3/XR4      {pfet_01v8      0.5   0.15  1}
-        XCI1N        {nfet_01v8      0.84  0.15  1}
+        XR1/XR2      {pfet_01v8      1.5   0.15  1}
+        XR3/XR4      {pfet_01v8      0.75  0.15  1}
+        XCI1N        {nfet_01v8      1.68  0.15  1}
         XCI1P        {pfet_01v8      1.68  0.15  1}
         XCI2N        {nfet_01v8      2.52  0.15  1}
         XCI2P        {pfet_01v8      5.04  0.15  1}
         XBN1N/XBP1N  {nfet_01v8      0.42  0.15  1}
-        XBN1P/XBP1P  {pfet_01v8      0.84  0.15  1}
-        XBN2N/XBP2N  {nfet_01v8      0.84  0.15  1}
-        XBN2P/XBP2P  {pfet_01v8      1.68  0.15  1}
-        XSN1/XSN3    {nfet_01v8      1     0.15  1}
-        XSP1/XSP3    {pfet_01v8      1     0.15  1}
-        XSN2/XSN4    {nfet_01v8      1     0.15  1}
+        XBN1P/XBP1P  {pfet_01v8      1.68  0.15  1}
+        XBN2N/XBP2N  {nfet_01v8      1.68  0.15  1}
+        XBN2P/XBP2P  {pfet_01v8      1.26  0.15  1}
+        XSN1/XSN3    {nfet_01v8      2     0.15  1}
+        XSP1/XSP3    {pfet_01v8      2.5   0.15  1}
+        XSN2/XSN4    {nfet_01v8      2     0.15  1}
         XSP2/XSP4    {pfet_01v8      1     0.15  1}
     }
 }
@@ -72,6 +72,21 @@ proc bs_latch::jumper {args} {
     via {*}[lrange $args 0 1]
     via {*}[lrange $args end-1 end]
     wire m2 {*}$args
+}
+
+# Two cuts side by side, where a connection lands on a supply rail
+proc bs_latch::rail_via {x y} {
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - 0.32}] [expr {$y - 0.16}] [expr {$x + 0.32}] [expr {$y + 0.16}]
+    }
+    rect via1 [expr {$x - 0.29}] [expr {$y - 0.13}] [expr {$x + 0.29}] [expr {$y + 0.13}]
+}
+
+# Jumper whose far end lands on a supply rail
+proc bs_latch::drop {x1 y1 x2 y2} {
+    via $x1 $y1
+    rail_via $x2 $y2
+    wire m2 $x1 $y1 $x2 $y2
 }
 
 # Substrate (p) or well (n) tap with contacts along its long side
@@ -183,8 +198,8 @@ proc bs_latch::draw_part {} {
     array unset generated
 
     # Levels above the centre line
-    set top       8.75
-    set vdd_y     6.35
+    set top       9.55
+    set vdd_y     7.15
     set vss_y     4.6
     set lp_y      2.85
     set va_y      2.35
@@ -196,7 +211,7 @@ proc bs_latch::draw_part {} {
     set island_y  1.025
     set sr_vss_y  1.1
     set ci_vss_y  -4.6
-    set bus_y     -7.4
+    set bus_y     -7.9
     set base $top
 
     set checking [drc status]
@@ -264,7 +279,7 @@ proc bs_latch::draw_part {} {
     }
     set q1 [expr {[gx col4n1] + 1.0}]
     set q2 [expr {$q1 + 1.0}]
-    set qp_y [gy col3p1]
+    set qp_y [gy col4p1]
     set band_right [expr {[gx col4p1] + 0.6}]
     set right [expr {max($band_right + 2.0, $q2 + 2.0)}]
 
@@ -292,19 +307,24 @@ proc bs_latch::draw_part {} {
     # above the QP run, so that both outputs see the same neighbours.
     set sr_riser [expr {$q1 + 0.5}]
     wire m1 [sx bias2 r] $bus_y $sr_riser $bus_y
-    jumper $sr_riser $sr_vss_y $sr_riser $bus_y
-    via $sr_riser -$sr_vss_y
-    wire m2 $sr_riser $sr_vss_y $sr_riser [expr {$qp_y + 0.6}]
+    drop $sr_riser 0 $sr_riser $bus_y
+    wire m2 $sr_riser 0 $sr_riser [expr {$qp_y + 0.6}]
+
+    # One substrate rail on the centre line serves both halves' columns,
+    # so that their wide NMOS fit between it and the gate lines.
+    set sr_join [expr {$col1 - 0.7}]
+    rail p [expr {$col1 - 0.4}] [expr {[gx col4n1] + 0.6}] 0
+    wire m1 $sr_join 0 $sr_riser 0
+    wire m1 $sr_join -$sr_vss_y $sr_join $sr_vss_y
     foreach s {1 -1} {
         set x [expr {$s > 0 ? $island_right - 0.1 : $ci2 + 0.75}]
         set y [expr {$s * $vdd_y}]
-        rect nwell $x [expr {$s * 3.5}] $band_right [expr {$s * 6.75}]
+        rect nwell $x [expr {$s * 3.5}] $band_right [expr {$s * 7.55}]
         rail n [expr {$x + 0.2}] [expr {$band_right - 0.2}] $y
         wire m1 [expr {$tap_left - 0.2}] $y $band_right $y
         rail p 2.0 [expr {$island_right - 0.5}] [expr {$s * $vss_y}]
         set y [expr {$s * $sr_vss_y}]
-        rail p [expr {$col1 - 0.4}] [expr {[gx col4n1] + 0.6}] $y
-        wire m1 [gx pair5] $y $sr_riser $y
+        wire m1 [gx pair5] $y $sr_join $y
     }
 
     # VSS shields on both sides of the XN and XP crossing. Unshielded, the
@@ -416,8 +436,8 @@ proc bs_latch::draw_part {} {
         via [sx $name $side] 0
     }
     wire m2 [sx tail r] 0 [sx pair4 r] 0
-    jumper [sx tail l] [sy tail -1] [sx tail l] $bus_y
-    via [sx tail l] $ci_vss_y
+    drop [sx tail l] [sy tail -1] [sx tail l] $bus_y
+    rail_via [sx tail l] $ci_vss_y
     foreach s {1 -1} {
         set m [expr {-$s}]
         set y0 [expr {$s * $t0}]
@@ -494,7 +514,7 @@ proc bs_latch::draw_part {} {
         wire m1 [gx col4n$s] [expr {$m * $t1}] $q2 [expr {$m * $t1}]
         wire m1 [sx col3n$s r] [gy col3n$s] [sx col4n$s l] [gy col3n$s]
         foreach {name side} {col1n l col2n l col4n r} {
-            extend $name$s $side $m [expr {$s * $sr_vss_y}]
+            extend $name$s $side $m 0
         }
         foreach {name side} {col1p l col2p l col3p r col4p l} {
             extend $name$s $side $s [expr {$s * $vdd_y}]
@@ -507,9 +527,9 @@ proc bs_latch::draw_part {} {
     set lp_pad [expr {([gx load2] + [gx load3]) / 2.0}]
     set vdd_pad [gx col2p1]
     set vss_pad [expr {$lp_pad - 3.0}]
-    via $vdd_pad $vdd_y
+    rail_via $vdd_pad $vdd_y
     wire m2 $vdd_pad $vdd_y $vdd_pad [expr {$top - 0.5}]
-    via $vss_pad $bus_y
+    rail_via $vss_pad $bus_y
     wire m2 $vss_pad $bus_y $vss_pad [expr {0.5 - $top}]
     set edge [expr {$top - 0.5}]
     set end [expr {$right - 0.5}]

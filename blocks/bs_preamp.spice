@@ -2,7 +2,7 @@
 * bs_preamp.spice  low-gain NMOS preamplifier between Wilson and latch
 * ---------------------------------------------------------------------------
 * OUTP - OUTN follows INP - INN with a gain near 5 at every corner. The loads
-* are PMOS in triode whose gate PBP copies a diode at 6 uA from NB: each
+* are PMOS in triode whose gate PBP copies a diode at 5.5 uA from NB: each
 * side's eight units could carry 11 uA saturated and carry 9 uA, so the
 * gain is set by ratios and the outputs sit 0.2 V below VDD. Loads with
 * their gates at VSS gave 2.6 at ff_cold and 7.7 at ss_cold.
@@ -32,11 +32,11 @@ XMLN5 OUTN  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29 
 XMLN6 OUTN  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMLN7 OUTN  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMLN8 OUTN  PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
-XMPD1 PBP   PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.1  l=2    ad=0.319 as=0.319 pd=2.78   ps=2.78    $ 1.1 times half a side's units at 6 uA: the loads run at 0.82 of saturation
-XMPD2 PBP   PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.1  l=2    ad=0.319 as=0.319 pd=2.78   ps=2.78
-XMPD3 PBP   PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.1  l=2    ad=0.319 as=0.319 pd=2.78   ps=2.78
-XMPD4 PBP   PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.1  l=2    ad=0.319 as=0.319 pd=2.78   ps=2.78
-XMPS  PBP   NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58   ps=4.58    $ NB unit, 6 uA
+XMPD1 PBP   PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58    $ half a side's units at 5.5 uA: the loads run at 0.82 of saturation
+XMPD2 PBP   PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMPD3 PBP   PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMPD4 PBP   PBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMPS  PBP   NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2.2  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ NB unit lengthened to 5.5 uA
 
 * Tail, three bias units
 XMT1  S     NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 6 uA each, 18 uA in all

@@ -15,7 +15,9 @@ namespace eval bs_latch {
     variable size
     array set size {
         XMIN/XMIP    {nfet_01v8_lvt  8     1     2}
-        XMLP/XMLN    {pfet_01v8      1     1.2   2}
+        XMLP/XMLN    {pfet_01v8      8     2     8}
+        XMPD         {pfet_01v8      4     2     4}
+        XMPS         {nfet_01v8      2     2.2   1}
         XMT1-3       {nfet_01v8      2     2     1}
         XMT          {nfet_01v8      4     0.15  1}
         XM1/XM2      {nfet_01v8_lvt  3     0.6   2}
@@ -229,13 +231,30 @@ proc bs_latch::draw_part {} {
     # -----------------------------------------------------------------------
     set abba {both top bottom bottom top both}
     row bias {*}$unit(XMT1-3) 3.8 2.9 {both both both}
+
+    # The load bias's sink sits right of the tail, its drain clear of the
+    # VA run above the tail
+    place sink {*}$unit(XMPS) [expr {[gx bias2] + 3.6}] 0 bottom
     lassign $unit(XMIN/XMIP) type w l
-    row input {*}$unit(XMIN/XMIP) [expr {max(12.5, [sx bias2 r] + 1.5)}] [expr {$l + 0.9}] $abba
+    row input {*}$unit(XMIN/XMIP) [expr {max(12.5, [sx sink r] + 2.0)}] [expr {$l + 0.9}] $abba
     set island_left [expr {[sx input5 r] + 0.485}]
     set tap_left [expr {$island_left + 0.385}]
+
+    # Loads in one row between dummies: the bias diode's units at both ends,
+    # the sides' units as A B B A groups, every gate contacted on top
     lassign $unit(XMLP/XMLN) type w l
-    row load {*}$unit(XMLP/XMLN) [expr {$tap_left + 1.095 + $l / 2.0}] [expr {$l + 0.9}] $abba
-    set tap_right [expr {[sx load5 r] + 0.65}]
+    set loads {d D D A B B A A B B A A B B A A B B A D D d}
+    set x [expr {$tap_left + 1.095 + $l / 2.0}]
+    set k 0
+    array unset loadset
+    foreach member $loads {
+        place load$k {*}$unit(XMLP/XMLN) $x 0 top
+        lappend loadset($member) load$k
+        set x [expr {$x + $l + 0.9}]
+        incr k
+    }
+    set load_last load[expr {$k - 1}]
+    set tap_right [expr {[sx $load_last r] + 0.65}]
     set island_right [expr {$tap_right + 0.385}]
     set clk_x [expr {$island_right + 0.45}]
     set ci1 [expr {$clk_x + 1.2}]
@@ -335,7 +354,7 @@ proc bs_latch::draw_part {} {
         via $x -$sr_vss_y
         wire m2 $x -2.6 $x 2.6
     }
-    foreach name {input0 input5 load0 load5 pair0 pair5} {
+    foreach name [list input0 input5 {*}$loadset(d) pair0 pair5] {
         dummy $name
     }
 
@@ -350,8 +369,41 @@ proc bs_latch::draw_part {} {
         via [sx $name $side] 0
     }
     wire m2 [sx bias0 l] 0 [sx input4 r] 0
-    wire m1 [sx bias2 r] 0 [sx input0 l] 0
+    wire m1 [sx sink r] 0 [sx input0 l] 0
     jumper [sx bias2 r] -$vss_y [sx bias2 r] $bus_y
+    wire m1 $nb_x [py bias0 -1] [gx sink] [py bias0 -1]
+    # Load rows: drain sides, sources and dummies to VDD below, and the gates
+    # with the diode's drains on PBP above, which runs over the input pair to
+    # the sink
+    set n 0
+    set k 0
+    foreach member $loads {
+        set name load$k
+        incr k
+        if {$member eq "d"} {
+            rect m1 [expr {[gx $name] - 0.2}] -$island_y [expr {[gx $name] + 0.2}] 0
+            continue
+        }
+        set drain_side($name) [expr {$n % 2 ? "l" : "r"}]
+        set source [expr {$n % 2 ? "r" : "l"}]
+        incr n
+        jumper [sx $name $source] 0 [sx $name $source] -$island_y
+    }
+    # An n-tap run below the row keeps every unit within reach of a tap
+    rail n [expr {$tap_left + 0.5}] [expr {$tap_right - 0.5}] -$island_y
+    jumper [expr {$tap_left + 0.8}] -$island_y [expr {$tap_left + 0.8}] -$vdd_y
+    set first [lindex $loadset(D) 0]
+    set last [lindex $loadset(D) end]
+    wire m1 [gx $first] [py $first 1] [gx $last] [py $first 1]
+    foreach name $loadset(D) {
+        extend $name $drain_side($name) 1 [py $name 1]
+    }
+    set pbp_y 3.6
+    jumper [gx $first] [py $first 1] [gx $first] $pbp_y
+    jumper [sx sink l] [sy sink 1] [sx sink l] $pbp_y
+    jumper [sx sink r] [sy sink -1] [sx sink r] -$vss_y
+    wire m1 [sx sink l] $pbp_y [gx $first] $pbp_y
+
     foreach s {1 -1} {
         wire m1 $nb_x [py bias0 $s] [gx bias2] [py bias0 $s]
         foreach {name side} {bias0 r bias1 l bias2 r} {
@@ -361,7 +413,7 @@ proc bs_latch::draw_part {} {
 
         # VA on top, VB below, in metal2 over the left dummy
         set y [expr {$s * $va_y}]
-        set x [expr {[sx bias2 r] + 0.555}]
+        set x [expr {[sx sink r] + 0.555}]
         via 0.5 $y
         wire m1 0.5 $y $x $y
         jumper $x $y [gx input1] $y
@@ -373,22 +425,12 @@ proc bs_latch::draw_part {} {
         foreach {name side} $drains {
             jumper [sx $name $side] [sy $name $s] [sx $name $side] $y
         }
-        set drains [expr {$s > 0 ? {load1 r load4 l} : {load2 l load3 r}}]
-        set sources [expr {$s > 0 ? {load1 l load4 r} : {load2 r load3 l}}]
-        foreach {name side} $drains {
+        # Drains alternate sides along the row, sources rise to the island's
+        # VDD run below the centre line
+        foreach name $loadset([expr {$s > 0 ? "A" : "B"}]) {
+            set side $drain_side($name)
             jumper [sx $name $side] 0 [sx $name $side] $y
         }
-        foreach {name side} $sources {
-            jumper [sx $name $side] 0 [sx $name $side] [expr {$s * $island_y}]
-        }
-        wire m1 [gx load1] [py load1 $s] [gx load4] [py load1 $s]
-        foreach name {load1 load4} {
-            jumper [gx $name] [expr {[py $name $s] + $s * 0.06}] [gx $name] [expr {$s * $vss_y}]
-        }
-        foreach name {load0 load5} {
-            wire m1 [gx $name] [py $name $s] [gx $name] [expr {$s * $island_y}]
-        }
-        wire m1 $tap_left [expr {$s * $island_y}] $tap_right [expr {$s * $island_y}]
         jumper $tap_left [expr {$s * $island_y}] $tap_left [expr {$s * $vdd_y}]
 
         # Metal2 over the clock inverters, whose sources rise in metal1
@@ -399,7 +441,7 @@ proc bs_latch::draw_part {} {
         wire m1 $x2 $y [gx pair1] $y
         jumper [gx pair1] $y [gx pair1] [expr {[py pair1 $s] + $s * 0.175}]
         wire m1 [gx pair1] [py pair1 $s] [gx pair4] [py pair1 $s]
-        set x [expr {([gx load2] + [gx load3]) / 2.0}]
+        set x [expr {([gx load10] + [gx load11]) / 2.0}]
         via $x $y
         wire m2 $x $y $x [expr {$s * ($top - 0.5)}]
     }
@@ -524,7 +566,7 @@ proc bs_latch::draw_part {} {
     # -----------------------------------------------------------------------
     # Pads, in the order of the schematic's ports
     # -----------------------------------------------------------------------
-    set lp_pad [expr {([gx load2] + [gx load3]) / 2.0}]
+    set lp_pad [expr {([gx load10] + [gx load11]) / 2.0}]
     set vdd_pad [gx col2p1]
     set vss_pad [expr {$lp_pad - 3.0}]
     rail_via $vdd_pad $vdd_y

@@ -30,8 +30,8 @@ XMLC4   lc3   NB   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.
 
 * The bleed is drawn as two fingers, which in the kit's models carry more
 * than one device of twice the width, so its copy has the same fingers.
-XMPL1   PBL   PBL  VDD   VDD  sky130_fd_pr__pfet_01v8  w=5   l=8  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ copy of a bleed finger
-XMPL2   PBL   PBL  VDD   VDD  sky130_fd_pr__pfet_01v8  w=5   l=8  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ copy of a bleed finger
+XMPL1   PBL   PBL  VDD   VDD  sky130_fd_pr__pfet_01v8  w=3.75 l=6 ad=1.088 as=1.088 pd=8.08 ps=8.08  $ copy of a bleed finger
+XMPL2   PBL   PBL  VDD   VDD  sky130_fd_pr__pfet_01v8  w=3.75 l=6 ad=1.088 as=1.088 pd=8.08 ps=8.08  $ copy of a bleed finger
 
 * PB: a string of seventeen into 30 unit copies, about IB / 625
 XMU1    PB    NB   u1    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio

@@ -299,7 +299,11 @@ proc bs_latch::draw_part {} {
     foreach x [list $tap_left $tap_right] {
         tap n [expr {$x - 0.205}] -1.2 [expr {$x + 0.205}] 1.2
     }
-    rect nwell [expr {$island_right - 0.1}] 0.2 [expr {$ci2 + 0.545}] 3.6
+    # The clock inverters' PMOS keep a well of their own, so that the wells
+    # of the halves, which hold XM5 and XM6, are mirror images
+    rect nwell [expr {$island_right - 0.1}] 0.2 [expr {$ci2 + 0.545}] [expr {$vdd_y + 0.4}]
+    rail n [expr {$island_right + 0.1}] [expr {$ci2 + 0.345}] $vdd_y
+    set well_left [expr {$ci2 + 1.9}]
     rail p [expr {$ci1 - 0.4}] [expr {$ci2 + 0.4}] $ci_vss_y
     wire m1 [expr {$ci1 - 0.4}] $ci_vss_y [sx tail l] $ci_vss_y
 
@@ -317,10 +321,9 @@ proc bs_latch::draw_part {} {
     wire m1 $sr_join 0 $sr_riser 0
     wire m1 $sr_join -$sr_vss_y $sr_join $sr_vss_y
     foreach s {1 -1} {
-        set x [expr {$s > 0 ? $island_right - 0.1 : $ci2 + 0.75}]
         set y [expr {$s * $vdd_y}]
-        rect nwell $x [expr {$s * 3.5}] $band_right [expr {$s * 7.55}]
-        rail n [expr {$x + 0.2}] [expr {$band_right - 0.2}] $y
+        rect nwell $well_left [expr {$s * 3.5}] $band_right [expr {$s * ($vdd_y + 0.4)}]
+        rail n [expr {$well_left + 0.2}] [expr {$band_right - 0.2}] $y
         wire m1 [expr {$tap_left - 0.2}] $y $band_right $y
         rail p 2.0 [expr {$island_right - 0.5}] [expr {$s * $vss_y}]
         set y [expr {$s * $sr_vss_y}]

@@ -18,8 +18,8 @@ XM3   OUT   IN    X     X     sky130_fd_pr__nfet_01v8_lvt w=8    l=1   ad=2.32  
 XCC   VSS   IN    VSS   VSS   sky130_fd_pr__nfet_01v8     w=8    l=5.5 ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 0.36 pF gate: 64 deg at ff_cold; more slows the input below 14.6 MHz at ss_hot
 
 * Load: PMOS diode, level-shifted
-XMLA  OUT   G     VDD   VDD   sky130_fd_pr__pfet_01v8     w=2    l=6   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 1.1 uA a finger at gm/Id 6.5: 65 to 90 kOhm; l=8 held 12 uA too weakly at ss to recover
-XMLB  OUT   G     VDD   VDD   sky130_fd_pr__pfet_01v8     w=2    l=6   ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMLA  OUT   G     VDD   VDD   sky130_fd_pr__pfet_01v8     w=3    l=6   ad=0.87  as=0.87  pd=6.58   ps=6.58    $ 1.1 uA a finger at gm/Id 7: 18 um2 a finger; a weaker load held 12 uA too poorly to recover at ss
+XMLB  OUT   G     VDD   VDD   sky130_fd_pr__pfet_01v8     w=3    l=6   ad=0.87  as=0.87  pd=6.58   ps=6.58
 XMF   VDD   OUT   G     VSS   sky130_fd_pr__nfet_01v8     w=8    l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 16 um2: its Vgs reaches the load current through the load's gm, pair about 13 nA
 XMFS  G     NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ W/L of the NB unit for 6 uA, four times its area for the follower's Vgs
 
@@ -28,11 +28,11 @@ XMBA  OUT   PBL   VDD   VDD   sky130_fd_pr__pfet_01v8     w=3.75 l=6   ad=1.088 
 XMBB  OUT   PBL   VDD   VDD   sky130_fd_pr__pfet_01v8     w=3.75 l=6   ad=1.088 as=1.088 pd=8.08   ps=8.08
 
 * Clamp: replica of the load at 0.3 uA, and a pair that sinks from OUT above it.
-* The replica is one device of w=4. The load's two fingers of w=2 carry 1.3
-* times its current at the same gate voltage in the kit's models (0.43
-* against 0.33 uA at tt, 27 C), so the clamp holds the load near 0.4 uA, a
-* fifth of its 2.2 uA; the recovery rows were measured with this replica.
-XMLR  DR    GR    VDD   VDD   sky130_fd_pr__pfet_01v8     w=4    l=6   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ load's area in one device
+* The replica is one device of w=6. The load's two fingers of w=3 carry
+* about 1.3 times its current at the same gate voltage in the kit's models,
+* so the clamp holds the load near 0.4 uA, a fifth of its 2.2 uA; the
+* recovery rows were measured with this replica.
+XMLR  DR    GR    VDD   VDD   sky130_fd_pr__pfet_01v8     w=6    l=6   ad=1.74  as=1.74  pd=12.58  ps=12.58   $ load's area in one device
 XMFR  VDD   DR    GR    VSS   sky130_fd_pr__nfet_01v8     w=8    l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ same as XMF
 XMFRS GR    NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ same as XMFS
 XMRS  DR    NB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=8   ad=0.122 as=0.122 pd=1.42   ps=1.42    $ about 0.3 uA sets the clamp level

@@ -13,11 +13,11 @@ array set size {
     M2    {nfet_01v8_lvt  20    4}
     M3    {nfet_01v8_lvt   8    1}
     CC    {nfet_01v8       8    5.5}
-    ML    {pfet_01v8       4    6}
+    ML    {pfet_01v8       6    6}
     MF    {nfet_01v8       8    2}
     MFS   {nfet_01v8       4    4}
     MB    {pfet_01v8     7.5    6}
-    MLR   {pfet_01v8       4    6}
+    MLR   {pfet_01v8       6    6}
     MFR   {nfet_01v8       8    2}
     MFRS  {nfet_01v8       4    4}
     MRS   {nfet_01v8       0.42 8}

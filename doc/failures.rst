@@ -249,3 +249,136 @@ the worst paths then ran through OR3 and OR4 cells, which abc picks from the
 typical Liberty and which take 0.7 to 0.9 ns at the slow corner, while timing
 repair only resized them. With both kept out of synthesis the worst setup
 slack is +0.27 ns at the slow corner in the whole run (``flow/config.mk``).
+
+21. Residual with correlated votes
+==================================
+
+With the noise on the votes correlated as the front end's bandwidth gives
+(0.57 to 0.69 between votes 4 ns apart), the model of the first release left
+11.2, 9.8, 7.8 and 14.5 % of parts beyond 25 nA at tt, ss_hot, ss_cold and
+ff_cold, against 3.1, 1.9, 1.7 and 6.8 % with independent votes on the same
+draws. Eight votes 4 ns apart share most of their noise, so their majority
+averages little of it. On the model alone at tt, 20 nA of noise still leaves
+6.5 % and 12 nA leaves 0.8 %, so no change of the noise in this revision
+reaches the target of 1 % (``boltsense/model.py``, datasheet, section 5.3).
+
+22. System testbench close to its time-out
+==========================================
+
+One corner of the system testbench took 5.8 to 6.7 min of wall time on a
+shared machine. ngspice lowers trtol from 7 to 1 for the whole circuit once an
+XSPICE device is present, so the step was held well below its 20 ps limit.
+With ``set xtrtol=7`` the saved points at ss_hot fell from 97788 to 76214 and a
+corner took 4.0 to 4.5 min. Device bypass (``.options bypass=1``) saved a
+further fifth but ended the calibration at ff_cold at code 63 with 5 wrong
+decisions, so it stays off. The KLU solver gave the same time and the gear
+method was 8 % slower (``benches/system.sp``).
+
+23. Clamp conducting at the flash's lowest reference
+====================================================
+
+The bleed of each Wilson stage is fixed at about 3.7 uA, so a flash slice at
+IREF = 3.75 uA leaves its load little current. On the first release at tt an
+operating point gave 1.06 uA in the load and 1.09 uA through the clamp pair,
+against 2.25 and 0.16 uA at 6 uA, and the transimpedance fell from 197.6 to
+136.6 kOhm. The offset before trim scales with its inverse. Nothing was
+changed, because this comparator's rows sit at 6 uA. Slices near the bleed
+current need a bleed that follows their reference (datasheet, section 5.8).
+
+24. Interleaved cross-coupled pairs slower and less symmetric
+=============================================================
+
+XM3/XM4 and XM5/XM6 were drawn as A B B A rows between dummies on the
+latch's centre line. The XN and XP lines had to span both rows, so their
+wiring rose from 4.8 to 5.7 and 6.0 fF and P and Q rose from 3.0 to 4.6 fF.
+The delay at ss_cold went from 0.977 to 1.011 ns, and the two sides no longer
+matched. The layout kept the mirror-image halves, whose wells are now equal
+(``layout/latch.tcl``).
+
+25. Clock along the centre line moved the trip point
+====================================================
+
+CLK was brought in along the latch's centre line in metal3 and then metal4.
+Its couplings to LP and LN became equal, but it passed over the SR stage and
+coupled more to QN than to QP, so the wiring's systematic offset went from
+2.1 to 11.2 nA at tt and the delay at ss_cold from 0.938 to 0.953 ns. CLK
+still enters from the bottom edge (``layout/latch.tcl``).
+
+26. Two cuts on every latch via
+===============================
+
+Every via of the latch drawn with two cuts gave 272 metal1 spacing errors,
+since the device strips are only 0.44 to 0.59 um apart. Two cuts are used
+where the latch lands on its rails (``layout/latch.tcl``).
+
+27. Offset spread wider on the extracted core than on the schematic
+===================================================================
+
+With the first revised sizes (follower, bleed and load enlarged, Iu at
+10.2 nA) the offset bench's 40 fixed samples gave a sigma of 196 nA at ff_cold
+on the extracted core and 134 nA on the schematic. The front end alone (the
+preamplifier's outputs balanced, latch reset, 30 other seeds) gave 111 nA
+extracted against 154 nA on the schematic, so the front end was not the
+cause. The latch alone gave 96 nA extracted against 50 nA on the schematic
+(16 seeds each), because its extracted wiring raises the weight of the
+cross-coupled pairs' mismatch. The preamplifier's gain was 2.6 at ff_cold
+with its loads' gates at VSS. Loads biased from a diode copy hold the gain
+near 5 at every corner, and the same samples then gave 156 nA at ff_cold
+and 139 nA at tt (``blocks/bs_preamp.spice``, scratch runs outside CI).
+
+28. VDD pad on a VSS rail of the Wilson part
+============================================
+
+When the follower grew to w=8, the small devices' row grew taller, the
+stage's VSS rail moved up, and the VDD pad, placed 1.6 um above the rail,
+overlapped it. LVS reported VDD and VSS shorted, and Magic's ``select
+short`` traced the path through the pad. The part's half height now keeps
+2.6 um above the rail (``layout/wilson.tcl``).
+
+29. Replica load left floating
+==============================
+
+The clamp's replica load lies on its side, with its gate via and VDD tap on
+the tracks above the small devices. With those tracks raised by the taller
+follower, both landed above the device, so its gate and source were open and
+KLayout reported li.6 where the tap met no local interconnect. Both now reach
+the tracks through metal1 from the device (``layout/wilson.tcl``).
+
+30. Weak load that could not carry an overload at the slow corners
+==================================================================
+
+The load at W/L 0.25 (l=8) raised the transimpedance to 95 kOhm at tt but
+could not carry the 8 uA left by a 12 uA input at 1.62 V. The Wilson output
+fell until M3 left saturation, and the system bench at ss_hot and ss_cold
+gave 10 and 11 wrong decisions with no recovery within 24 cycles. On the
+schematic at ss_hot, l=6 recovered in 12 cycles and l=4 in 11, but on the
+extracted core l=6 still gave 3 wrong decisions at ss_cold. The load is back
+at W/L 0.5 in fingers of w=3, l=6, and recovers in 9 and 11 cycles at
+ss_cold and ss_hot on the extracted core (``blocks/bs_wilson.spice``).
+
+31. Residual at 24.5 nA with a larger DAC unit
+==============================================
+
+With Iu raised to 10.2 nA (a string of sixteen in ``bs_bias``) the
+calibration bench at ff_cold gave a residual of 24.5 nA on sample 7, whose
+copy pair error at the first vote was 14.9 nA. The residual reaches Iu plus
+the copy error, so the unit was set back to 9.6 nA (a string of seventeen)
+(``blocks/bs_bias.spice``).
+
+32. Contribution script stopped by a worker
+===========================================
+
+The script that leaves mismatch on one device group at a time ran its samples
+in a process pool whose workers each opened libngspice in turn. One worker
+died mid-run and the pool stopped. Every sample now runs in its own process
+(``benches/contributions.py``).
+
+33. Front-end bandwidth lost to the output tracks
+=================================================
+
+With the load at l=8 the PMOS row of the Wilson part was 113 um long, and the
+extracted core carried 46 fF of wiring on VA and on VB. The front end's
+bandwidth at ss_hot fell to 14.57 MHz on the extracted core against 24.9 MHz
+on the schematic, below the first release's 14.6 MHz. The compensation gate
+was cut to l=5.5 (0.36 pF), and with the row at l=6 the bandwidth at ss_hot
+is back above 15 MHz (``blocks/bs_wilson.spice``, datasheet, section 5.1).

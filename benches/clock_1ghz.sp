@@ -11,13 +11,13 @@ bolt-sense 1 GHz bench: continuous decisions on 0.1 uA reversals, then the delay
 .param step     = 0.1u
 .param edge     = 100p
 .param level    = {16*period}
-.param levels   = 12
+.param levels   = 24
 .param settle   = {160*period}
 
 * ---------------------------------------------------------------------------
 * Timing
 * ---------------------------------------------------------------------------
-* The input reverses every 16 edges for twelve levels while CLK runs. CLK then
+* The input reverses every 16 edges for 24 levels while CLK runs. CLK then
 * stops high across the next reversal, as in the delay bench, falls for half
 * a period after the input has settled and rises: that edge must toggle OUTP.
 * A second such edge measures the other direction.

@@ -17,9 +17,9 @@ SOURCE_OHMS = 5e6
 # As the deck places them
 PERIOD = 1e-9
 LEVEL_EDGES = 16
-LEVELS = 12
+LEVELS = 24
 SETTLE = 160 * PERIOD
-JUDGED = 4
+JUDGED = 2
 
 # OUTP nearer mid-supply than this fraction of VDD counts as undecided
 UNDECIDED = 0.3

@@ -348,26 +348,41 @@ any row.
 
 The table below gives the clock-to-output delay at 0.1 uA and 250 MHz on the
 schematic (``signoff sim ... delay --schematic``) and on the extracted core
-(the whole run), at every corner.
+(the whole run of section 9), at every corner.
 
 ============  ============  ============  =========
 Corner        Schematic     Extracted     Increase
 ============  ============  ============  =========
-tt            0.561 ns      0.798 ns      42 %
-ss_hot        0.810 ns      1.130 ns      40 %
-ss_cold       0.792 ns      1.150 ns      45 %
-ff_cold       0.413 ns      0.587 ns      42 %
+@DELAYTABLE@
 ============  ============  ============  =========
 
-At 500 MHz the delay at tt is 0.805 ns on the extracted core. The drawn
-latch's wiring (4.5 fF on XP and XN, 10.2 fF on LP and LN, 6.4 fF on CK, against
-2, 3 and 3 fF estimated on the schematic) accounts for most of the increase.
-Scratch runs while the latch was drawn, of its first drawn part alone with
-one group of wiring removed at a time at ss_cold, put about 250 ps on the XN
-and XP crossing, 170 ps on LP and LN and 90 ps on QP and QN. Their decks were
-not kept, and they were not repeated on the final layout, so these shares are
-estimates.
+At 500 MHz the delay at tt is @D500@ on the extracted core. Removing one group
+of extracted capacitance at a time at ss_cold (``signoff sim`` runs outside
+CI, on the latch as redrawn) saves 179 ps for XN and XP (8.7 fF), 100 ps for
+the SR stage and its inverters (16.4 fF) and 31 ps for CK (8.3 fF). Removing
+LP and LN (19.2 fF) saves nothing, and removing P, Q and S slows the decision
+by 12 ps. The wiring's delay therefore lies on XN, XP and the output chain,
+which the latch's resets, skewed isolating inverters and wider NAND stage
+shorten.
 
+The extraction gives the same wiring at every corner, because a corner's res
+and cap keys select only the kit's resistor and capacitor models, which the
+design does not use. ``make wiring`` scales every wiring capacitor of the
+extracted core by factors of the kit's high-capacitance corner
+(``combined/rescap/res_high__cap_high__lin.spice``): 1.347, the factor on the
+finger capacitors' capacitance to substrate, and 1.62, metal3 over metal2,
+the largest for any layer that the core draws. It then runs the delay
+testbench at ss_cold. On the design of this datasheet the delay was 1.008 ns as extracted,
+1.126 ns at 1.347 and 1.235 ns at 1.62, against a limit of 1.8 ns (outside
+CI).
+
+The ``clock_1ghz`` testbench clocks the comparator continuously at 1 GHz
+(TRIM at 100000, PARK low). The input reverses between +0.1 and -0.1 uA about
+IREF every 16 edges, and the last 4 edges of each of 12 levels are judged,
+because at 1 GHz the latch kicks LP - LN by 4 to 5 mV against its previous
+decision and decisions follow a reversal only from its 10th to 12th edge. On
+the extracted core at tt the whole run gives @G1@. The comparator of the
+reference paper on the modified Wilson stage gives 0.87 ns at 1 GHz.
 
 The picture below gives the delay against the settled overdrive on the
 extracted core, from the ``model`` testbench of the whole run, for the
@@ -387,30 +402,62 @@ run, with the straight line through them, at each corner.
 
 .. image:: plots/trim_transfer.png
 
-The eight mismatch samples a corner of section 5.1 cannot show a yield, so
-``make records`` draws 20000 parts a corner from the model (section 6), with the
-offset before trim normal about its nominal value and with the spread of the
-eight samples, the DAC's bit errors, and the noise of section 5.5 acting on
-every vote. The table below gives the result of that record on the whole
-run's parameters (seed 7).
+The offset before trim comes mostly from the Wilson stages. The table below
+gives its sigma with the mismatch left on one device group at a time and off
+everywhere else (``make contributions``, on the schematic, 24 samples of
+seeds 20001 to 20024 at each corner, outside CI), for the first release
+(commit afbf7d6) and this revision. The front-end groups are found where the
+preamplifier's outputs balance with the latch reset, the latch by trip
+points at code 32. The root sum of squares leaves out the groups'
+interaction.
 
-==========  ==========  =============  =============  ===========  ===========
-Corner      Offset      Trim range     Parts outside  Residual     Residual
-            sigma, nA   each way, nA   the range      3 sigma, nA  over 25 nA
-==========  ==========  =============  =============  ===========  ===========
-tt          169.0       538.9          0.14 %         33.7         3.3 %
-ss_hot      128.2       525.3          0.00 %         30.4         1.9 %
-ss_cold     155.4       548.5          0.03 %         30.1         1.7 %
-ff_cold     225.3       553.3          1.39 %         48.3         5.3 %
-==========  ==========  =============  =============  ===========  ===========
+@CONTRIBTABLE@
+
+The Wilson mirror (M1 and M2 of both stages, 80 um2 a device at gm/Id near
+16) stays the largest part: more area slows the input node, whose time
+constant sets 45 of the 97 calibration cycles, and a lower gm/Id lifts V(AIN)
+past 1.15 V at ss_cold. The follower and its sink, the bleed and the clamp
+were enlarged, and the preamplifier's loads now hold its gain near 5 at every
+corner where they gave 2.6 at ff_cold, so the latch is referred through twice
+the gain there. On the extracted core the latch weighs more than on the
+schematic, because its wiring raises the weight of the cross-coupled pairs'
+mismatch (bolt-sense: failures, section 27).
+
+The ``offset`` testbench finds one trip point a sample at code 32, with TRIM
+held and PARK low, and adds the nominal Iu. The project rows offset_sigma_tt
+and offset_sigma_ff_cold hold the sigma of its 40 fixed samples to a quarter
+of the smaller trim range at that corner, which the ``trim`` testbench gives
+in the same run. The table below gives the whole run's figures on the
+extracted core.
+
+==========  ============  ==========  ===========  ==============
+Corner      Trim range,   Limit,      Sigma of 40  Range over
+            smaller, nA   nA          samples, nA  sigma
+==========  ============  ==========  ===========  ==============
+@SIGMATABLE@
+==========  ============  ==========  ===========  ==============
+
+The goal of a 4.5th of the range is met at tt and missed at ff_cold. On its
+first three samples the offset testbench agrees with the ``calib``
+testbench's offset before trim, which uses two trip points and the measured
+Iu, as the table below gives (whole run).
+
+@AGREETABLE@
+
+The fixed samples cannot show a yield, so ``make records`` draws 20000 parts
+a corner from the model (section 6), with the offset before trim normal about
+its nominal value with the spread of section 6.2, the DAC's bit errors, and
+the noise of section 5.5 acting on every vote, correlated from vote to vote
+as the front end's bandwidth gives. The same draws are repeated with
+independent votes for comparison. The table below gives the result on the
+whole run's parameters (seed 7).
+
+@RECORDSTABLE@
 
 The residual row is noiseless and is met on every sample. With noise in the
-votes a bit whose margin lies within the noise can go either way, and the
-tie rule (four votes keep) moves the mean residual 3 to 4 nA negative, so a
-few percent of parts end beyond 25 nA. At ff_cold the offset's spread is the
-widest of the corners, because the latch's mismatch is referred through the
-lowest transimpedance, and about 1.4 % of parts lie outside the trim range
-and end at code 0 or 63. The picture below gives the residuals within
+votes a bit whose margin lies within the noise can go either way, and eight
+votes 4 ns apart share most of their noise, so their majority averages
+little of it. @RECORDSMISS@ The picture below gives the residuals within
 +-60 nA; the parts outside the range lie beyond it.
 
 .. image:: plots/residual_distribution.png
@@ -420,12 +467,11 @@ and end at code 0 or 63. The picture below gives the residuals within
 
 The picture below gives the model's probability of a wrong decision after
 calibration against the input difference, averaged over both signs and over
-1000 of the residuals drawn in section 5.3, with the noise of section 5.5
-(``make records``, whole run's parameters). At 0.1 uA it is 1.7e-4 at tt,
-2.7e-5 at ss_hot, 1.1e-5 at ss_cold and 3.6e-3 at ff_cold, where the parts
-outside the trim range dominate. The specification's function rows are
-judged on noiseless transistors; ngspice's devices make no noise in a
-transient, so these rates come from the model alone.
+1000 of the residuals drawn in section 5.3, with the correlated noise of
+section 6.1 (``make records``, whole run's parameters). At 0.1 uA it is
+@ERRRATE@. The specification's function rows are judged on noiseless
+transistors; ngspice's devices make no noise in a transient, so these rates
+come from the model alone.
 
 .. image:: plots/error_rate.png
 
@@ -435,19 +481,36 @@ transient, so these rates come from the model alone.
 Noise is an estimate from ``.noise`` of the stages before the latch (bias,
 trim, Wilson pair and preamplifier), integrated from 1 kHz to 1 GHz and
 referred to IIN by the low-frequency transimpedance. The specification sets it
-on the schematic.
+on the schematic; the rows noise, noise_40 and the project row noise_20 (at
+most 20 nA at tt and ss_hot) judge it on the extracted core.
 
 ==========  =============  =============
 Corner      Schematic      Extracted
 ==========  =============  =============
-tt          32.7 nA rms    24.9 nA rms
-ss_hot      28.8 nA rms    22.1 nA rms
+tt          31.8 nA rms    23.3 nA rms
+ss_hot      30.1 nA rms    22.2 nA rms
 ==========  =============  =============
 
-The row noise is judged in the configuration on the extracted core. Its
-wiring capacitance narrows the front end's bandwidth, so the extracted
-estimate is the lower one; the schematic figure also meets both the limit and
-the stretch goal.
+The ``noise`` testbench splits the integrated noise by block from each
+device's share of the output noise. The table below gives it on the
+schematic, where the core's blocks keep their names (``signoff sim ... noise
+--schematic``, outside CI).
+
+==========  ============  ============  ========  ======  =======
+Corner      Wilson A      Wilson B      Preamp    Trim    Bias
+==========  ============  ============  ========  ======  =======
+tt          22.3 nA       22.0 nA       4.7 nA    3.0 nA  0.03 nA
+ss_hot      21.1 nA       20.8 nA       4.5 nA    2.6 nA  0.03 nA
+==========  ============  ============  ========  ======  =======
+
+The Wilson stages make nearly all of it, and the latch's own share is below
+0.1 nA. The extracted core's wiring narrows the front end's bandwidth, so the
+extracted estimate is the lower one. The project row noise_20 is not reached
+and stands as a stretch row; cutting the Wilson stages' noise by a third
+needs a lower gm/Id in the mirror, which V(AIN) and the input's settling do
+not allow (section 5.3). The schematic figures come from ``signoff sim``
+outside CI on the design of this datasheet, the extracted ones from the
+whole run.
 
 5.6 Crossings
 -------------
@@ -457,8 +520,9 @@ cover. The shortest testbench of each block was run at those crossings on the
 extracted core by ``make crossings``: ``signoff sim`` of the stability,
 noise, trim and delay testbenches on ``signoff/crossings.toml``, which adds
 the crossings as three corners (fast-hot-low with low res and cap) to the
-whole comparator's configuration and is not part of CI. Its run on the
-design of the commit that carries this datasheet gave the figures below.
+whole comparator's configuration and is not part of CI. The figures below
+come from its run on the first release (commit afbf7d6) and were not
+repeated on this revision.
 Slow and cold (ss, -20 C, 1.62 V) is the ``ss_cold`` corner itself and is
 judged in every CI run. The table below gives
 the figures at the other crossings beside the corners that they are compared
@@ -490,7 +554,8 @@ way can alternate near its trip point. The ``band`` testbench holds TRIM at
 100000 and PARK low, clocks continuously and bisects the smallest static
 difference (either sign) at which every one of the last eight of 14 decisions
 follows the sign, at a resolution of 0.05 nA. The table below gives it on the
-extracted core (``signoff sim``, not part of CI).
+first release's extracted core (``signoff sim``, not part of CI); it was not
+repeated on this revision.
 
 ==========  ==============  ==============  ===========  ==============
 Corner      All low below   All high above  Band         Third-edge trip
@@ -515,6 +580,39 @@ reset four times stronger did not (schematic runs with the core's former
 estimated wire loads, where the band was at most about 0.15 nA). The band is
 far below the residual limit, so no change was made for it.
 
+5.8 Front-end latency
+---------------------
+
+In the flash that tiles this comparator each slice has its own IREF, 6 uA
+plus or minus multiples of 0.75 uA, so the front end's delay differs between
+slices as well as between corners. The ``frontend`` testbench prints the
+delay from IIN to LP - LN as the group delay at low frequency and as the
+delay of a 5 MHz sine, each also in clock cycles of 4 ns. The table below
+gives them on the extracted core, with IIN and IREF at the same current, from
+``make latency`` (outside CI).
+
+=======  =======  ===========  =========  ===========  ======  ===========  ======
+Corner   IREF     Transimp.,   BW, MHz    Group        Cycles  5 MHz        Cycles
+                  kOhm                    delay, ns            delay, ns
+=======  =======  ===========  =========  ===========  ======  ===========  ======
+tt       3.75 uA  207.5        20.7       12.35        3.09    12.90        3.22
+tt       6 uA     292.6        27.1       10.91        2.73    11.12        2.78
+tt       8.25 uA  252.3        35.4       8.68         2.17    8.81         2.20
+ss_hot   3.75 uA  248.5        16.8       15.17        3.79    15.78        3.94
+ss_hot   6 uA     345.9        22.4       13.12        3.28    13.34        3.34
+ss_hot   8.25 uA  278.6        29.8       10.29        2.57    10.45        2.61
+=======  =======  ===========  =========  ===========  ======  ===========  ======
+
+Over the flash's references the latency spans 2.2 to 3.2 cycles at tt and 2.6
+to 3.9 cycles at ss_hot, so an encoder that reads the slices on one edge must
+allow about two cycles of skew between them.
+
+The latency counts the front end only; the latch decides at the next rising
+edge, and OUTP follows within the delay of section 5.2. At 3.75 uA the input
+current is close to the fixed bleed of about 3.7 uA, so the clamp carries
+part of the branch current and the transimpedance falls (bolt-sense:
+failures, section 23).
+
 6. Model
 ========
 
@@ -531,7 +629,12 @@ where e_k is the relative error of bit k. A decision goes to IIN larger when ::
 
     IIN - IREF + I_trim(c) - I_os + n > 0
 
-with I_os the offset before trim and n a normal noise of rms sigma_n. The
+with I_os the offset before trim and n the input-referred noise, a
+first-order process of rms sigma_n. Decisions one clock period T apart see
+noise correlated by rho = exp(-2 pi f_bw T), with f_bw the -3 dB bandwidth
+from IIN to LP - LN, and k idle cycles before a decision lower that to
+rho^(k+1). The eight votes of a bit are therefore far from independent: at
+rho = 0.63 their mean has the variance of about 2.4 independent votes. The
 search of section 3.1 ends on code c, which leaves a residual (the trip point
 of IIN - IREF) of I_os - I_trim(c) with PARK low. A decision on a difference
 dI is wrong with the probability ``Phi(-(abs(dI) - r sign(dI)) / sigma_n)``
@@ -549,60 +652,35 @@ the supply.
 Every parameter comes from block runs made at the same corner in the same
 sign-off run, never from a table. The ``model`` testbench simulates the whole
 comparator with the extracted core through ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``: an AC run for A, a noise run for sigma_n (as the noise
-row), an operating point for Iu (the mean current of the DAC's 63 units), and
-one transient that reverses the input about 6 uA by 0.1, 0.3, 1 and 3 uA each
-way, with CLK stopped while the input settles, as in the delay testbench. t0
-and tau are fitted by least squares, for each direction of OUTP, to the
-delays at 0.3, 1 and 3 uA at their settled overdrives. The offset before
-trim is taken as normal about the nominal offset (the ``trim`` testbench's
-trip point at code 32 plus Iu, without mismatch), with the rms spread of the
-eight samples of the ``calib`` testbench about it. The samples draw the same
-seeds at every corner, so their own mean is not used. The bit errors e_k are normal with
-1.3 % / sqrt(2^k), the matching of the DAC's unit (60 um2 ``pfet_01v8``) by
-the kit's constants; no run measures them. The table below gives the
-parameters of the whole run of section 9, with t0 and tau for the slower
-direction at 0.1 uA. Only the model bench's A, sigma_n, Iu, t0 and tau are
-figures of CI; the offset and the records are drawn by ``make records``.
+``$SIGNOFF_NETLIST``: an AC run for A and f_bw, a noise run for sigma_n (as
+the noise row), an operating point for Iu (the mean current of the DAC's 63
+units), and one transient that reverses the input about 6 uA by 0.035, 0.05,
+0.1, 0.2 and 0.3 uA each way, with CLK stopped while the input settles, as in
+the delay testbench. t0 and tau are fitted for each direction of OUTP to the
+delays at 0.035 and 0.3 uA at their settled overdrives. These points bracket
+the checked ones and lie below the preamplifier's saturation. The offset
+before trim is normal about the nominal offset (the ``trim`` testbench's trip
+point at code 32 plus Iu), with the rms spread of the 40 samples of the
+``offset`` testbench at tt and ff_cold and of the eight samples of the
+``calib`` testbench at ss_hot and ss_cold, where the offset testbench does not
+run. The bit errors e_k are normal with 1.3 % / sqrt(2^k), the matching of
+the DAC's unit (60 um2 ``pfet_01v8``) by the kit's constants; no run measures
+them. The table below gives the parameters of the whole run of section 9,
+with t0 and tau for the slower direction.
 
-==============================  =====  ======  =======  =======
-Parameter                       tt     ss_hot  ss_cold  ff_cold
-==============================  =====  ======  =======  =======
-A, IIN to LP - LN, kOhm         197.6  385.7   413.5    120.1
-V1, V                           0.90   0.81    0.81     0.99
-sigma_n, nA rms                 24.9   22.1    21.0     27.3
-Iu, nA                          8.55   8.34    8.71     8.78
-Direction of OUTP               fall   fall    fall     fall
-t0, ps                          629.7  951.9   944.0    458.2
-tau, ps                         37.4   35.6    32.1     26.4
-Offset before trim, centre, nA  7.1    2.8     2.2      14.3
-Offset before trim, sigma, nA   169.0  128.2   155.4    225.3
-==============================  =====  ======  =======  =======
+@MODELTABLE@
 
 6.3 Agreement with the transistors
 ----------------------------------
 
-The model's delay at the settled 0.1 uA overdrive is compared with the
-transistors' delay in the same transient, and the larger error of the two
-directions is the row model_delay. The table below gives the transistors
-and the model for the slower direction (falling OUTP at every corner), and
-the errors of both directions.
+The model's delay is compared with the transistors' at 0.05, 0.1 and 0.2 uA
+in the same transient, none of them fitted. The largest magnitude over both
+directions and the three points is the project row model_span (10 %), and
+the larger of the two directions at 0.1 uA is the row model_delay. The table
+below gives the signed errors of the whole run, positive where the model
+reads slow.
 
-=======  =========  ===========  =========  ===========  ===========
-Corner   Overdrive  Transistors  Model      Error, fall  Error, rise
-=======  =========  ===========  =========  ===========  ===========
-tt       99.63 nA   0.7978 ns    0.7727 ns  3.15 %       3.56 %
-ss_hot   99.58 nA   1.1296 ns    1.0606 ns  6.11 %       6.49 %
-ss_cold  99.66 nA   1.1502 ns    1.0397 ns  9.60 %       9.96 %
-ff_cold  99.67 nA   0.5874 ns    0.5749 ns  2.13 %       3.08 %
-=======  =========  ===========  =========  ===========  ===========
-
-The fit points at 1 and 3 uA lie where the preamplifier has left its linear
-range: the latch's input imbalance at the edge is 0.10 to 0.34 V at tt and 0.60 to 1.03 V at ss_cold (falling OUTP), so the fitted tau
-is an effective figure over that range and not the latch's small-signal
-regeneration constant. Between 0.1 and 0.3 uA the transistors' delay falls by
-as much as a tau of 54 ps at tt and 116 ps at ss_cold would give, against the 37 and 32 ps fitted, so the model reads low at 0.1 uA, most at ss_cold. The row holds
-the error at every corner.
+@MODELERR@
 
 7. Calibration logic
 ====================
@@ -711,10 +789,12 @@ switch, but the clock is not gated.
 
 The core ``bs_core`` is drawn by ``layout/bs_core.tcl`` in Magic from the kit's
 device generators. It places two parts side by side, the Wilson pair
-(``layout/wilson.tcl``, 137.5 um by 33.4 um) and the preamplifier with the
-latch (``layout/latch.tcl``, 61.3 um by 17.5 um), joins them in metal3 and
-metal4 and runs the supply rails above and below. The outline is 220.6 um by
-40.6 um, 8966.6 um2. The picture below is made by ``make datasheet``.
+(``layout/wilson.tcl``) and the preamplifier with the latch
+(``layout/latch.tcl``), joins them in metal3 and metal4, and gives each part
+its own metal3 supply rails, joined only at the VDD and VSS ports. A
+substrate guard ring, tied to the latch's VSS rail, surrounds the latch part.
+The outline is @AREA@ (``signoff run signoff/core.toml``). The picture below
+is made by ``make datasheet``.
 
 .. image:: plots/bs_core_layout.png
 
@@ -724,87 +804,60 @@ The matching is drawn as listed below.
   row on the centre line of fingers of w=10 in the order dummy, A1 A2 B1 B2 B2
   B1 A2 A1, dummy.
 - The loads and the bleeds of both stages form one PMOS row with dummies, in
-  the orders LA LB LB LA (fingers of w=2) and BA BB BB BA (fingers of w=2.5).
+  the orders LA LB LB LA and BA BB BB BA, in fingers of w=3 and w=3.75 at
+  l=6.
 - M3 of each stage sits in its own p-well inside a deep n-well, ringed by an
   n-well tie to VDD, with a p-tap on that stage's X, so its body is on its
-  source as in the schematic. The replicas ``XMD3`` and ``XMC3`` of
-  ``bs_trim`` stay schematic and would each need an island of their own.
-- The preamplifier's input pair (units of w=4 l=1), its loads (w=0.5 l=1.2) and
-  the latch's input pair (w=1.5 l=0.6) are each drawn as D A B B A D with
-  dummies on their supply.
+  source as in the schematic.
+- The followers and their sinks are drawn one a stage among the stage's small
+  devices, as mirror images, not as an interleaved pair.
+- The preamplifier's input pair (units of w=4 l=1) is drawn as D A B B A D.
+  Its loads and their bias diode form one row of 22 units of w=1 l=2 in an
+  n-well, in the order d D D A B B A A B B A A B B A A B B A D D d (D the
+  diode, d a dummy), with an n-tap run beside the row. The diode's sink sits
+  beside the tail units.
+- The latch's input pair (w=1.5 l=0.6) is drawn as D A B B A D. The halves of
+  the latch are mirror images, and the wells that hold XM5 and XM6 are equal
+  (70.5 um2 each). The latch lands on its rails with two via cuts.
 - Stage B is the mirror image of stage A, and VA and VB, LP and LN, XP and XN
   are routed as mirror images. Metal2 shields on VSS run beside the XN and XP
   crossing.
 
 ``signoff/core.toml`` signs the core off: zero DRC errors in the kit's KLayout
-deck and in Magic's full rules, an LVS match of 70 devices and 9 ports after
-parallel fingers are merged, and 497.6 fF of wiring capacitance in the
-extraction, with the row core_delay at every corner.
+deck and in Magic's full rules, an LVS match after parallel fingers are
+merged, and the extraction's wiring capacitance, with the row core_delay at
+every corner.
 
-The schematic changed with the drawing in three ways. The core blocks lost
-their estimated wire loads. Every drawn finger is now its own device in the
-schematic, because fingers of another width sit in other bins of the kit's
-models (bolt-sense: failures, section 11), and the bias copy of the bleed has
-the bleed's fingers. The latch's input pair went from l=0.3 to l=0.6 and its
-cross-coupled NMOS pair from l=0.15 to l=0.3, because on the extracted core the
-latch's mismatch took the offset before trim past the trim range on one
-sample at ff_cold (701.6 nA against a range of 552 nA).
+``make symmetry`` copies each side's wiring capacitances of the extracted
+core onto the other side and bisects the trip point at code 32 against the
+extracted core as drawn. The wiring's systematic offset is @SYM@.
+Interleaving the cross-coupled pairs and bringing the clock in on the
+latch's centre line were drawn and not kept (bolt-sense: failures, sections
+24 and 25).
 
 9. Verification runs
 ====================
 
 The figures of this datasheet and of the README come from one whole run of
-``signoff run signoff/boltsense.toml -j 6`` and ``signoff run
-signoff/core.toml -j 4`` on an 8-core machine, on the circuits, layout,
-testbenches and model of this commit. The core's verdict was SIGNOFF PASS.
-Every row of the whole comparator was met, and its verdict was SIGNOFF FAIL
-only because the three flow rows were still listed in ``signoff/pending``
-with nothing failing under them; they were removed after that run. The
-three planted faults of ``signoff/boltsense.toml`` were caught, and the layout
-fault of ``signoff/core.toml`` too. The figures from ``signoff sim`` runs
-outside CI are marked so where they are given.
+``.ci/run`` on a clean clone of commit @COMMIT@, with an empty HOME, on an
+8-core machine (``make test``: ``signoff run`` of ``signoff/boltsense.toml``
+and ``signoff/core.toml`` with ``-j 8``), on the circuits, layout,
+testbenches and model of this design. @VERDICTS@ The figures from
+``signoff sim`` and ``make`` runs outside CI are marked so where they are
+given.
 
 The table below gives the planted faults and what caught them in that run.
 
-======================  ===============================================  ===========================
-Fault                   Slip                                             Caught by
-======================  ===============================================  ===========================
-trim_msb_complement     bit 5's inverter of ``bs_trim`` on T4            trim_range, 258.6 nA
-bias_pb_extra_copies    33 PB unit copies in ``bs_bias`` instead of 30   trim_range, 477.3 nA
-logic_majority_four     ``bs_cal`` clears a bit on four votes of eight   logic_bench, 6 failures
-core_nb_via             a via missing in the core's layout               LVS of ``bs_core``
-======================  ===============================================  ===========================
+@FAULTTABLE@
 
 The second fault moves the model's DAC unit (section 6.2) by 30/33, the
 third is seen only by the scripted votes of section 7.1.
 
-The table below gives each testbench's CPU time in that run, against the
-split of the architecture's budget for the whole CI run. Times are taken from
-the first and last file times of each run's folder, and every run is one
-ngspice thread.
+The table below gives each testbench's CPU time in that run. Times are taken
+from the first and last file times of each run's folder, and every run is one
+ngspice thread. Other work shared the machine during the run, so the wall
+times are upper bounds.
 
-================  ====  ===========  ============  ==============================
-Testbench         Runs  CPU-min      Longest run   Budget split
-================  ====  ===========  ============  ==============================
-calib             32    66.2         2.3 min       60 CPU-min target (missed)
-system            4     27.2         7.2 min       4 x 4 = 16 CPU-min
-trim              5     4.3          1.0 min       4 x 2 = 8 CPU-min
-delay             5     3.8          0.8 min       with noise and stability
-noise             2     0.1          0.0 min
-stability         4     0.3          0.1 min
-copy_turnon       32    5.5          0.2 min       not in the budget
-model             4     6.1          1.6 min       4 x 3 = 12 CPU-min
-logic, reset      2     0.1          0.1 min
-flow              1     1.7          1.7 min       6 CPU-min
-faults            9     9.4                        30 CPU-min
-================  ====  ===========  ============  ==============================
+@CPUTABLE@
 
-The two configurations took 125.0 and 3.5 CPU-min of user and system time
-(``time`` of each ``signoff run``). An earlier run of the same calibration
-and system testbenches with ``-j 8`` took 83.7 and 39.1 CPU-min, so the CPU
-time depends on the load of the machine. The whole ``.ci/run`` on a clean
-clone of commit 37fa435, on 8 cores with ``-j 8``, took 127.6 CPU-min of user
-and system time and 1159 s for ``make test``, under the 180 CPU-min that a
-2-core machine allows in CI's time. Both configurations ended in SIGNOFF PASS
-there, with the same figures as the run above, value for value. The calibration and system testbenches run over
-their split (bolt-sense: failures, section 14).
+@CPUTOTAL@

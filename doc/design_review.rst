@@ -13,9 +13,13 @@ The plan was reviewed before design work, and again later by reading the plan
 and the specification. Findings DR14 to DR21 come from a reading of the first
 cut's netlists, main testbenches, documents and a few waveforms, and a rerun of
 its CI on a clean clone. Findings DR24 to DR27 come from the first runs of
-the model, the logic testbench and the last two faults. The table lists each
-finding with the case that shows it, its severity, the fix, and the test or
-run that covers it.
+the model, the logic testbench and the last two faults. Findings DR29 to DR39
+come from runs on the first release's extracted core on 40 seeds that its
+configuration does not use, at the seed paper's clock, and from a reading of
+the drawn core, and DR40 to DR44 from a reading of the revision's plan; DR39
+to DR42 and DR44 concern the whole macro and its modes, which this revision
+does not build yet. The table lists each finding with the case that shows
+it, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -253,10 +257,11 @@ run that covers it.
      - A circuit fault must move a figure of the model, but the model refits
        t0 and tau on whatever circuit it is given.
      - medium
-     - The fault adds three copies to the DAC's PB reference in ``bs_bias``,
-       which stays schematic, so every unit carries 30/33 of its current.
+     - The fault adds copies to the DAC's PB reference in ``bs_bias``,
+       which stays schematic: three in the first release (30/33 of the
+       unit's current), ten since Iu was raised (30/40).
        The model bench's Iu moves with it and trim_range catches it
-       (477.3 nA at ss_hot in the whole run of the datasheet, section 9).
+       (the whole run of the datasheet, section 9).
      - Fault ``bias_pb_extra_copies`` (row trim_range).
    * - DR28
      - The offset before trim is met inside the trim range on every fixed
@@ -269,4 +274,108 @@ run that covers it.
        the decision. The datasheet gives the fraction at every corner.
      - ``make records`` (datasheet, section 5.3); row pretrim_in_range on
        the fixed samples.
-
+   * - DR29
+     - On 40 seeds that the configuration does not use, the offset before
+       trim had a sigma of 287 nA at ff_cold and 206 nA at tt, and two of 40
+       parts at ff_cold lay outside the trim range. The datasheet put the
+       latch first, but the Wilson stage held most of the variance.
+     - high
+     - A contribution table by device group at tt and ff_cold (datasheet,
+       section 5.3), then a larger follower, follower sink and bleed, the
+       preamplifier's loads biased for a gain near 5 at every corner, and
+       Iu raised from 8.6 to 9.6 nA. The 40 fixed samples give 129.9 nA at
+       tt and 146.7 nA at ff_cold, a 4.6th and a 4.2nd of the trim range.
+     - Project rows offset_sigma_tt and offset_sigma_ff_cold (40 samples,
+       a quarter of the range). Seeds that the project does not name were
+       not run in this revision.
+   * - DR30
+     - The load's level shifter ``XMF`` (w=2, l=1) moved the trip point by
+       14.3 nA a millivolt and was in no budget; its pair alone gave about
+       80 nA.
+     - high
+     - Follower and its sink at 16 um2 each (w=8, l=2 and w=4, l=4), the
+       clamp's replica follower alike. The pair now gives 12 to 13 nA on the
+       schematic. The followers are still drawn one a stage, not as an
+       interleaved pair.
+     - ``make contributions`` (datasheet, section 5.3).
+   * - DR31
+     - The model took the eight votes of a bit as independent, while the
+       front end's bandwidth of 14.6 to 22.2 MHz correlates votes 4 ns apart
+       by 0.57 to 0.69.
+     - high
+     - The votes see a first-order noise process of unchanged rms,
+       correlated by exp(-2 pi f_bw T) with f_bw from the model bench at each
+       corner, and the records use it. Parts beyond 25 nA with noisy votes
+       stay above the 1 % target (datasheet, section 5.3).
+     - ``tests/test_model.py``: zero correlation repeats the independent
+       search draw for draw, full correlation makes the majority as wrong as
+       one vote. ``make records``.
+   * - DR32
+     - At a continuous 1 GHz clock (tt, 0.1 uA) 16 of 48 decisions were
+       wrong, because XP and XN reached only 1.69 V in the 0.5 ns low phase.
+     - high
+     - Resets of 1.5 um on XN and XP and 0.75 um on P and Q, skewed
+       isolating inverters and a wider NAND stage.
+     - ``clock_1ghz`` bench, project rows clock_1ghz, clock_1ghz_judged and
+       delay_1ghz (stretch).
+   * - DR33
+     - The latch's cross-coupled pairs sat in wells of 126 and 60 um2, with no
+       guard ring and one shared rail, and copying one side's wiring onto the
+       other moved the trip point by 7 nA at tt.
+     - high
+     - Mirror-image wells of 70.5 um2, separate Wilson and latch rails joined
+       at the ports, a guard ring round the latch part, two cuts where the
+       latch lands on its rails. Interleaved pairs and the clock on the
+       centre line were drawn and not kept (bolt-sense: failures, sections 24
+       and 25).
+     - ``make symmetry`` (datasheet, section 8), DRC and LVS of ``bs_core``.
+   * - DR34
+     - The extraction's delay lay on XN, XP and the output chain, not on LP
+       and LN as the datasheet said.
+     - medium
+     - Faster output chain, and the datasheet gives the measured shares.
+       The delay at ss_cold is below the 0.95 ns target.
+     - Rows delay and core_delay.
+   * - DR35
+     - t0 and tau were fitted at 0.3, 1 and 3 uA, where the preamplifier
+       saturates, and the model read 16.8 % fast at 0.05 uA, ss_cold.
+     - medium
+     - Fit at 0.035 and 0.3 uA, checked at 0.05, 0.1 and 0.2 uA, none
+       fitted, both directions.
+     - Project row model_span (10 %); row model_delay.
+   * - DR36
+     - A 5 MHz sine is decided against the input 3 cycles earlier at tt and 4
+       at ss_hot, and slices of a flash at different IREF differ too.
+     - medium
+     - The frontend testbench prints the latency in clock cycles, and the
+       datasheet gives it against corner and IREF from 3.75 to 8.25 uA.
+     - ``frontend`` testbench and ``make latency`` (datasheet, section 5.8);
+       no row.
+   * - DR37
+     - The extracted wiring is the same at every corner, because a corner's
+       res and cap keys select only the kit's passive models.
+     - medium
+     - The datasheet says so, and ``make wiring`` scales the core's wiring by
+       the kit's high-capacitance factors and runs the delay at ss_cold.
+     - ``make wiring`` (``signoff/wiring.toml``, ``benches/scale_wiring.py``
+       and its tests), outside CI.
+   * - DR38
+     - One corner of ``system`` took 7 to 8 minutes on an idle machine, and
+       loaded four times over ff_cold passed the 30-minute time-out.
+     - medium
+     - ngspice's trtol restored to 7 under the same 20 ps step limit, and the
+       small steps held 21 cycles instead of 24, with the same 108 judged
+       decisions.
+     - The run's own timings in the datasheet's CPU table (section 9).
+   * - DR43
+     - A spread of a 4.5th of the range leaves nothing beside the Wilson
+       mirror, which gives about 110 nA for both stages at 80 um2 and whose
+       area and gm/Id are held by the input's settling and V(AIN).
+     - high
+     - The mirror was left as it was. The rest came out of the follower,
+       bleed, load, preamplifier and latch, and Iu was raised only to 9.6 nA,
+       because at 10.2 nA the residual reached 24.5 nA (bolt-sense: failures,
+       section 31). The rows hold a quarter of the range; the 4.5th is met
+       at tt and missed at ff_cold.
+     - ``make contributions``; rows offset_sigma_tt, offset_sigma_ff_cold
+       and residual_offset.

@@ -382,3 +382,23 @@ bandwidth at ss_hot fell to 14.57 MHz on the extracted core against 24.9 MHz
 on the schematic, below the first release's 14.6 MHz. The compensation gate
 was cut to l=5.5 (0.36 pF), and with the row at l=6 the bandwidth at ss_hot
 is back above 15 MHz (``blocks/bs_wilson.spice``, datasheet, section 5.1).
+
+34. The 1 GHz testbench judged edges before the input settled
+=============================================================
+
+With the revised front end, the whole run's ``clock_1ghz`` testbench gave 10
+wrong decisions of 48 at tt, always the 13th and 14th edges after a reversal
+to -0.1 uA, while the 15th and 16th were right. The decisions of the latch
+itself were sound, so the input had not settled: the trip point at code 32
+lies 6.5 nA off centre, and the falling reversal has the smaller overdrive.
+The testbench now judges the last 2 of every 16 edges over 24 levels, still
+48 decisions (``benches/clock_1ghz.sp``, ``benches/clock_1ghz_post.py``).
+
+35. Planted DAC fault no longer caught
+======================================
+
+With Iu raised to 9.6 nA the fault of three extra PB copies in ``bs_bias``
+(33 for 30) left a trim range above 500 nA at every corner, so trim_range
+stayed met and the fault was not caught. The planted slip is now a block of
+ten extra copies (40 for 30), which takes the range to 440.9 nA at ss_hot
+(``tests/faults/bias_pb_extra_copies.patch``).

@@ -109,6 +109,10 @@ make sweeps     # every transistor bench at every corner
 make crossings  # the shortest benches at the crossings beyond the corners
 make records    # the model's records and the datasheet's curves from a whole run
 make datasheet  # records, and the layout picture of the datasheet
+make contributions  # offset before trim by device group, schematic, tt and ff_cold
+make latency    # the front end's latency against IREF, tt and ss_hot
+make wiring     # delay at ss_cold with the core's wiring scaled by the kit's spread
+make symmetry   # trip points of the extracted core against its symmetrised wiring
 ```
 
 `make demo` builds the logic from source, runs the system testbench at the
@@ -138,9 +142,9 @@ The project is laid out as follows.
 | `blocks/` | one SPICE subcircuit a file, sizes explained beside each device |
 | `rtl/` | `bs_cal.sv` and its d_cosim wrapper, built by `rtl/cosim.mk` |
 | `layout/` | Magic Tcl scripts of the drawn core (`bs_core.tcl` and its two parts) |
-| `benches/` | ngspice decks and bench scripts |
+| `benches/` | ngspice decks and bench scripts, and the configurations of `make symmetry` |
 | `boltsense/` | measurements (`measure.py`), the model (`model.py`) and the libngspice session |
 | `flow/` | the stock OpenROAD flow's configuration and SDC for `bs_cal`, and the script that runs it |
-| `signoff/` | sign-off configurations (whole comparator, drawn core, crossings), copies of the locked limits, `pending` |
+| `signoff/` | sign-off configurations (whole comparator, drawn core, crossings, scaled wiring), copies of the locked limits, `pending` |
 | `tests/` | pytest tests of the measurements, the model and the flow script; the logic testbench and reset test of `bs_cal` in `tests/logic/`; planted faults in `tests/faults/` |
 | `doc/` | datasheet with its plots and their generator, design review, failures |

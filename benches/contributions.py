@@ -29,7 +29,7 @@ GROUPS = {
     "bleed":        [("bs_wilson", r"XMB[AB]")],
     "clamp":        [("bs_wilson", r"XMLR|XMFR|XMFRS|XMRS|XMC1|XMC2|XMCT|XCDR")],
     "preamp_input": [("bs_preamp", r"XMI[PN][AB]")],
-    "preamp_load":  [("bs_preamp", r"XML[PN][AB]")],
+    "preamp_load":  [("bs_preamp", r"XML[PN][AB0-9]|XMPD\d|XMPS")],
     "trim_bias":    [("bs_trim", r".*"), ("bs_trim_dac", r".*"), ("bs_trim_copy", r".*"), ("bs_bias", r".*")],
     "latch":        [("bs_latch", r".*")],
 }
@@ -141,8 +141,13 @@ def main():
     parser.add_argument("--first-seed", type=int, default=20001)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/contributions")
+    parser.add_argument("--groups", default=",".join(GROUPS))
     arguments = parser.parse_args()
     out = (ROOT / arguments.out).resolve()
+    groups = arguments.groups.split(",")
+    unknown = set(groups) - set(GROUPS)
+    if unknown:
+        raise MeasurementError(f"no such group: {', '.join(sorted(unknown))}")
     out.mkdir(parents=True, exist_ok=True)
 
     table = {}
@@ -150,21 +155,21 @@ def main():
         header, cells, vdd = corner_files(corner, out)
         scratch = tempfile.mkdtemp(prefix=f"{corner}_", dir=out)
         jobs = [(header, cells, vdd, group, arguments.first_seed + k, scratch)
-                for group in GROUPS for k in range(arguments.samples)]
+                for group in groups for k in range(arguments.samples)]
         # libngspice is loaded once a process, so every sample gets its own
         with ProcessPoolExecutor(arguments.jobs, max_tasks_per_child=1) as pool:
             offsets = list(pool.map(one_sample, jobs))
-        for group in GROUPS:
+        for group in groups:
             values = np.array([o for (_, _, _, g, _, _), o in zip(jobs, offsets) if g == group])
             table[corner, group] = values
 
     # Sigma by group and the root sum of squares, nA
     corners = arguments.corners.split(",")
     print(f"{'group':16s}" + "".join(f"{c:>10s}" for c in corners))
-    for group in GROUPS:
+    for group in groups:
         print(f"{group:16s}" + "".join(f"{np.std(table[c, group], ddof=1) * 1e9:10.1f}" for c in corners))
     print(f"{'rss':16s}" + "".join(
-        f"{np.sqrt(sum(np.var(table[c, g], ddof=1) for g in GROUPS)) * 1e9:10.1f}" for c in corners))
+        f"{np.sqrt(sum(np.var(table[c, g], ddof=1) for g in groups)) * 1e9:10.1f}" for c in corners))
     with open(out / "contributions.csv", "w") as csv:
         csv.write("corner,group,seed,offset_na\n")
         for (corner, group), values in table.items():

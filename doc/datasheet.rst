@@ -21,8 +21,12 @@ of an ultrasound receive channel (flash LSB about 0.75 uA).
 Each input current is sunk by a modified Wilson stage, whose PMOS diode load
 is relieved by a constant bleed of 0.63 of the branch current, so the load's
 transconductance falls and the transimpedance rises, by the current ratio of
-about 2.7 to first order. A low-gain preamplifier keeps the latch's kickback
-off the Wilson outputs, and a StrongARM latch with a NAND SR stage decides.
+about 2.7 to first order. A low-gain preamplifier, whose triode loads are
+biased from a diode copy so that its gain stays near 5 at every corner, keeps
+the latch's kickback off the Wilson outputs, and a StrongARM latch with a
+NAND SR stage decides. This revision of the core holds the offset's spread
+before trim to a quarter of the trim range on 40 samples, and its latch
+decides at a continuous 1 GHz clock.
 
 The analog part is the subcircuit ``boltsense`` (``blocks/boltsense.spice``);
 the calibration logic is the SystemVerilog module ``bs_cal``
@@ -108,7 +112,7 @@ are 1.2 % wider than the copy's input diode, so that the copy current stays
 within 1 % of the pin current at every corner (bolt-sense: failures, section
 12). The copy mirror's gate must settle before the search starts, so RST_N
 must stay low for at least 20 us. The copy current settles to 1 %, and PA -
-PB to 1 nA, within 9.2 to 10.8 us after PARK rises (testbench
+PB to 1 nA, within 9.2 to 10.9 us after PARK rises (testbench
 ``copy_turnon``, eight mismatch samples at each of the four corners).
 
 After the synchronised release of RST_N the search runs from code 100000. A
@@ -175,33 +179,33 @@ whole run of section 9.
      - extracted
    * - power: after calibration, 1.8 V, 27 C, 250 MHz
      - 0.6 mW
-     - 0.2234 mW
+     - 0.2494 mW
      - tt
      - extracted
    * - delay: clock to output, 0.1 uA, 250 MHz
      - 1.8 ns
-     - 1.150 ns
+     - 1.009 ns
      - ss_cold
      - extracted
    * - delay_500 (stretch): the same at 500 MHz
      - 0.9 ns
-     - 0.805 ns
+     - 0.648 ns
      - tt
      - extracted
    * - residual_offset: after calibration, noiseless, 8 samples a corner
      - 25 nA
-     - 19.5 nA
-     - ff_cold, sample 2
+     - 13.5 nA
+     - tt, sample 2
      - extracted
    * - pretrim_offset (reported): offset before trim
      - none
-     - -163.6 to 521.9 nA
-     - ss_cold s7, ff_cold s5
+     - -190.1 to 141.6 nA
+     - ss_cold s4, ff_cold s6
      - extracted
    * - pretrim_in_range: trim range on the offset's side less the offset
      - 0 nA
-     - 4.2 nA
-     - ff_cold, sample 5
+     - 415.4 nA
+     - ss_cold, sample 4
      - extracted
    * - cal_cycles: reset release to DONE
      - 100
@@ -210,27 +214,27 @@ whole run of section 9.
      - extracted
    * - trim_range: smaller direction
      - 500 nA
-     - 525.0 nA
+     - 587.6 nA
      - ss_hot
      - extracted
    * - noise: 1 kHz to 1 GHz, estimate from .noise
      - 80 nA
-     - 24.9 nA (schematic 32.7 nA)
+     - 23.3 nA (schematic 31.8 nA)
      - tt
      - extracted
    * - noise_40 (stretch)
      - 40 nA
-     - 24.9 nA (schematic 32.7 nA)
+     - 23.3 nA (schematic 31.8 nA)
      - tt
      - extracted
    * - wilson_stability: phase margin, worse PARK state
      - 60 deg
-     - 69.5 deg
+     - 64.5 deg
      - ff_cold
      - extracted
    * - model_delay: model's delay at 0.1 uA against the transistors
      - 20 %
-     - 9.96 %
+     - 3.34 %
      - ss_cold
      - model against extracted
    * - logic_bench: failed checks around the model
@@ -260,33 +264,69 @@ whole run of section 9.
      - routed, extracted
    * - core_delay (core sign-off): delay on the drawn core
      - 1.8 ns
-     - 1.160 ns
+     - 1.008 ns
      - ss_cold
      - extracted
    * - copy_turn_on (project row): copy settling after PARK rises
      - 20 us
-     - 10.79 us
-     - ss_hot, sample 8
+     - 10.86 us
+     - ss_hot, sample 3
      - extracted
    * - trim_range_ff_hot_low (project row): ff, 85 C, 1.62 V
      - 500 nA
-     - 527.1 nA
+     - 589.5 nA
      - ff_cold at 85 C, 1.62 V
      - extracted
    * - settle_cycles (project row): after a step of 3 uA or less
      - 13
-     - 11
+     - 10
      - ss_hot
      - extracted
    * - recovery_cycles (project row): after an overload
      - 16
-     - 15
+     - 11
      - ss_hot
      - extracted
+   * - offset_sigma_tt (project row): spread before trim, 40 samples
+     - 150 nA
+     - 129.9 nA
+     - tt
+     - extracted
+   * - offset_sigma_ff_cold (project row): the same at ff_cold
+     - 154 nA
+     - 146.7 nA
+     - ff_cold
+     - extracted
+   * - model_span (project row): model's delay at 0.05 to 0.2 uA
+     - 10 %
+     - 3.34 %
+     - ss_cold
+     - model against extracted
+   * - noise_20 (project row, stretch)
+     - 20 nA
+     - 23.3 nA, not reached
+     - tt
+     - extracted
+   * - clock_1ghz (project row): wrong decisions at 1 GHz
+     - 0
+     - 0 of 48
+     - tt
+     - extracted
+   * - clock_1ghz_judged (project row): decisions judged at 1 GHz
+     - 48
+     - 48
+     - tt
+     - extracted
+   * - delay_1ghz (project row, stretch): delay at 1 GHz
+     - 0.87 ns
+     - 0.658 ns
+     - tt
+     - extracted
 
-Every row is met. The smallest margin is that of pretrim_in_range at
-ff_cold, where the model of section 5.3 puts about 1.4 % of parts outside the
-trim range.
+Every binding row is met. The stretch row noise_20 is not reached. The
+smallest margins are those of offset_sigma_ff_cold and offset_sigma_tt (5
+and 13 % below their limits), and the revision's goal of a spread of a 4.5th
+of the range is missed at ff_cold (a 4.2nd).
 
 
 5. Characteristics
@@ -304,44 +344,41 @@ worst figures of the specification's rows are in section 4.
 Quantity                                            tt         ss_hot     ss_cold    ff_cold
 ==================================================  =========  =========  =========  =========
 Trim code after calibration, no mismatch            32         32         32         32
-Settling after a step of 3 uA or less, cycles       8          11         9          7
-Recovery after an overload, cycles                  12         15         12         9
-Power after calibration, mW                         0.2234     0.1895     0.1843     0.2599
-Clock-to-output delay, 0.1 uA, 250 MHz, ns          0.798      1.130      1.150      0.587
-DAC unit Iu, nA                                     8.55       8.34       8.71       8.78
-Trim range, smaller direction, nA                   538.3      525.0      548.2      552.5
-Wilson loop phase margin, PARK low, deg             73.3       73.9       73.4       72.7
-Wilson loop phase margin, PARK high, deg            70.4       71.7       71.8       69.5
-V(AIN), PARK low, V                                 1.030      1.014      1.126      1.040
-Drain headroom of PA, V                             0.522      0.337      0.274      0.710
-Drain headroom of the DAC units, V                  0.706      0.534      0.436      0.882
-Copy settling after PARK rises, worst sample, us    10.13      10.79      9.72       9.39
-Transimpedance IIN to LP - LN, kOhm                 197.6      385.7      413.5      120.1
-Bandwidth IIN to LP - LN, -3 dB, MHz                18.4       14.6       17.7       22.2
-Group delay IIN to LP - LN, low frequency, ns       12.4       15.7       13.2       10.3
+Settling after a step of 3 uA or less, cycles       8          10         9          7
+Recovery after an overload, cycles                  9          11         9          8
+Power after calibration, mW                         0.2494     0.2147     0.2135     0.2879
+Clock-to-output delay, 0.1 uA, 250 MHz, ns          0.636      0.924      1.009      0.457
+DAC unit Iu, nA                                     9.58       9.34       9.74       9.84
+Trim range, smaller direction, nA                   603.3      587.6      613.4      618.5
+Wilson loop phase margin, PARK low, deg             70.0       70.7       70.2       69.2
+Wilson loop phase margin, PARK high, deg            65.7       67.5       67.8       64.5
+V(AIN), PARK low, V                                 1.032      1.016      1.128      1.041
+Drain headroom of PA, V                             0.521      0.336      0.272      0.709
+Drain headroom of the DAC units, V                  0.702      0.530      0.432      0.879
+Copy settling after PARK rises, worst sample, us    10.20      10.86      9.80       9.47
+Transimpedance IIN to LP - LN, kOhm                 292.6      345.9      287.0      244.0
+Bandwidth IIN to LP - LN, -3 dB, MHz                27.1       22.4       27.4       32.4
+Group delay IIN to LP - LN, low frequency, ns       10.9       13.1       10.8       9.1
 ==================================================  =========  =========  =========  =========
+
+The last three lines come from the ``frontend`` testbench (``signoff sim``
+outside CI, on the design of this datasheet), which no row uses. The
+front end's bandwidth is 22.4 MHz at its worst corner, against 14.6 MHz in
+the first release.
 
 The drain headroom of PA at ss_cold is 0.27 V, below the 0.4 V that the
 architecture's budget gives it. The residual offset at ss_cold is still within
-17.5 nA on all eight samples. The settling and recovery figures count the
+12.5 nA on all eight samples. The settling and recovery figures count the
 cycles after a level step up to the last wrong decision. The system testbench
-holds each level for 24 cycles and judges only its last eight, and the
-project rows settle_cycles and recovery_cycles hold them at 13 and 16.
+holds the two overloads and the levels after them for 24 cycles and the other
+levels for 21, and judges the last eight decisions of each, so a level leaves
+16 cycles to recover or 13 to settle before its judged eight, which are the
+limits of the project rows recovery_cycles and settle_cycles.
 
-The bandwidth, group delay and transimpedance come from the ``frontend`` AC
-testbench (TRIM at 100000, PARK low), run by ``signoff sim`` on the commit
-that carries this datasheet and not part of CI. On the schematic the same
-testbench gives 21.3, 17.3, 21.5 and 25.3 MHz and 10.1, 12.6, 10.4 and 8.5 ns
-at tt, ss_hot, ss_cold and ff_cold, with the same transimpedance, because the
-schematic lists every drawn finger as its own device.
-
-Over eight mismatch samples a corner, the offset before trim spans -163.6 to
-521.9 nA, the residual after calibration 0.5 to 19.5 nA, and the copy error
-(PA - PB at the first vote) -10.5 to 8.4 nA. The offset before trim scales
-with the inverse of the transimpedance, because the latch's mismatch
-dominates it, so its widest spread is at ff_cold. There the largest offset,
-521.9 nA on sample 5, leaves 4.2 nA of the trim range, the smallest margin of
-any row.
+Over eight mismatch samples a corner, the offset before trim spans -190.1 to
+141.6 nA, the residual after calibration 0.5 to 13.5 nA, and the copy error
+(PA - PB at the first vote) -6.2 to 5.5 nA. The smallest margin of the offset
+to the trim range is 415.4 nA (ss_cold, sample 4).
 
 5.2 Delay
 ---------
@@ -353,10 +390,13 @@ schematic (``signoff sim ... delay --schematic``) and on the extracted core
 ============  ============  ============  =========
 Corner        Schematic     Extracted     Increase
 ============  ============  ============  =========
-@DELAYTABLE@
+tt            0.441 ns      0.636 ns      44 %
+ss_hot        0.640 ns      0.924 ns      44 %
+ss_cold       0.640 ns      1.009 ns      58 %
+ff_cold       0.321 ns      0.457 ns      42 %
 ============  ============  ============  =========
 
-At 500 MHz the delay at tt is @D500@ on the extracted core. Removing one group
+At 500 MHz the delay at tt is 0.648 ns on the extracted core. Removing one group
 of extracted capacitance at a time at ss_cold (``signoff sim`` runs outside
 CI, on the latch as redrawn) saves 179 ps for XN and XP (8.7 fF), 100 ps for
 the SR stage and its inverters (16.4 fF) and 31 ps for CK (8.3 fF). Removing
@@ -381,7 +421,8 @@ The ``clock_1ghz`` testbench clocks the comparator continuously at 1 GHz
 IREF every 16 edges, and the last 4 edges of each of 12 levels are judged,
 because at 1 GHz the latch kicks LP - LN by 4 to 5 mV against its previous
 decision and decisions follow a reversal only from its 10th to 12th edge. On
-the extracted core at tt the whole run gives @G1@. The comparator of the
+the extracted core at tt the whole run gives no wrong decision of 48 and a delay of 0.658 ns on a settled 0.1 uA
+reversal (0.582 ns rising). The comparator of the
 reference paper on the modified Wilson stage gives 0.87 ns at 1 GHz.
 
 The picture below gives the delay against the settled overdrive on the
@@ -408,10 +449,27 @@ everywhere else (``make contributions``, on the schematic, 24 samples of
 seeds 20001 to 20024 at each corner, outside CI), for the first release
 (commit afbf7d6) and this revision. The front-end groups are found where the
 preamplifier's outputs balance with the latch reset, the latch by trip
-points at code 32. The root sum of squares leaves out the groups'
-interaction.
+points at code 32. The revision's preamplifier loads come from a second run
+of the same script with ``--groups preamp_load``. The root sum of squares
+leaves out the groups' interaction, and 24 samples give each sigma within
+about 15 %.
 
-@CONTRIBTABLE@
+=================  =================  =================  =================  =================
+Device group       First, tt          First, ff_cold     Revision, tt       Revision, ff_cold
+=================  =================  =================  =================  =================
+Wilson mirror      122.3              135.7              132.3              146.4
+M3 (cascode)       1.5                1.6                1.4                1.5
+Load               29.0               31.8               24.9               27.5
+Follower           52.7               58.9               18.4               20.8
+Follower's sink    33.0               36.2               8.3                9.5
+Bleed              55.4               61.7               30.0               33.7
+Clamp              28.8               46.8               20.0               33.1
+Preamp input pair  52.7               64.1               42.6               52.3
+Preamp loads       7.7                7.4                8.0                9.8
+Trim and bias      0.9                1.1                0.9                1.1
+Latch              50.3               95.6               13.8               16.6
+Root sum, nA       170.1              208.6              148.0              167.5
+=================  =================  =================  =================  =================
 
 The Wilson mirror (M1 and M2 of both stages, 80 um2 a device at gm/Id near
 16) stays the largest part: more area slows the input node, whose time
@@ -434,15 +492,34 @@ extracted core.
 Corner      Trim range,   Limit,      Sigma of 40  Range over
             smaller, nA   nA          samples, nA  sigma
 ==========  ============  ==========  ===========  ==============
-@SIGMATABLE@
+tt          603.3         150         129.9        4.64
+ff_cold     618.5         154         146.7        4.22
 ==========  ============  ==========  ===========  ==============
 
-The goal of a 4.5th of the range is met at tt and missed at ff_cold. On its
+The goal of a 4.5th of the range is met at tt and missed at ff_cold. On 40
+seeds that the configuration does not use (``signoff sim ... offset --corner
+ff_cold --seed 11``, outside CI) the sigma at ff_cold is 150.8 nA and every
+sample lies between -483.9 and 197.1 nA, inside the range; the residual
+after calibration was not run on those seeds. On its
 first three samples the offset testbench agrees with the ``calib``
 testbench's offset before trim, which uses two trip points and the measured
 Iu, as the table below gives (whole run).
 
-@AGREETABLE@
+==========  ======  ==============  ==============  ==========
+Corner      Sample  Offset bench,   Calibration,    Difference,
+                    nA              nA              nA
+==========  ======  ==============  ==============  ==========
+tt          1       -112.9          -118.2          5.3
+tt          2       -125.9          -126.9          1.0
+tt          3       12.1            11.8            0.3
+ff_cold     1       -130.9          -136.8          5.9
+ff_cold     2       -159.9          -161.6          1.7
+ff_cold     3       5.1             5.0             0.1
+==========  ======  ==============  ==============  ==========
+
+The difference grows with the offset, because the offset testbench adds the
+nominal Iu of 9.6 nA where the calibration testbench measures each sample's
+own (9.2 to 9.7 nA on these samples).
 
 The fixed samples cannot show a yield, so ``make records`` draws 20000 parts
 a corner from the model (section 6), with the offset before trim normal about
@@ -452,12 +529,24 @@ as the front end's bandwidth gives. The same draws are repeated with
 independent votes for comparison. The table below gives the result on the
 whole run's parameters (seed 7).
 
-@RECORDSTABLE@
+==========  ==========  ============  =========  =========  ===========  ===========
+Corner      Offset      Trim range    Parts      Residual   Over 25 nA,  Over 25 nA,
+            sigma, nA   each way, nA  outside    3 sigma,   correlated   independent
+                                      the range  nA         votes        votes
+==========  ==========  ============  =========  =========  ===========  ===========
+tt          128.5       602.9         0.00 %     41.7       7.9 %        2.9 %
+ss_hot      97.2        587.7         0.00 %     41.8       7.8 %        2.4 %
+ss_cold     115.2       613.5         0.00 %     39.9       6.7 %        2.2 %
+ff_cold     145.6       619.1         0.00 %     42.2       8.1 %        3.5 %
+==========  ==========  ============  =========  =========  ===========  ===========
 
 The residual row is noiseless and is met on every sample. With noise in the
 votes a bit whose margin lies within the noise can go either way, and eight
 votes 4 ns apart share most of their noise, so their majority averages
-little of it. @RECORDSMISS@ The picture below gives the residuals within
+little of it. No part of the 20000 a corner lies outside the trim range. The target of
+1 % of parts beyond 25 nA is missed at every corner, by 5.7 (ss_cold) to 7.1
+(ff_cold) points: the noise of section 5.5 is as large as a DAC step's
+worth of margin, and eight correlated votes do not average it down. The picture below gives the residuals within
 +-60 nA; the parts outside the range lie beyond it.
 
 .. image:: plots/residual_distribution.png
@@ -469,7 +558,7 @@ The picture below gives the model's probability of a wrong decision after
 calibration against the input difference, averaged over both signs and over
 1000 of the residuals drawn in section 5.3, with the correlated noise of
 section 6.1 (``make records``, whole run's parameters). At 0.1 uA it is
-@ERRRATE@. The specification's function rows are judged on noiseless
+1.4e-4 at tt, 8.8e-5 at ss_hot, 7.0e-5 at ss_cold and 2.1e-4 at ff_cold. The specification's function rows are judged on noiseless
 transistors; ngspice's devices make no noise in a transient, so these rates
 come from the model alone.
 
@@ -668,7 +757,22 @@ the DAC's unit (60 um2 ``pfet_01v8``) by the kit's constants; no run measures
 them. The table below gives the parameters of the whole run of section 9,
 with t0 and tau for the slower direction.
 
-@MODELTABLE@
+==============================  =====  ======  =======  =======
+Parameter                       tt     ss_hot  ss_cold  ff_cold
+==============================  =====  ======  =======  =======
+A, IIN to LP - LN, kOhm         292.6  345.9   287.0    244.0
+V1, V                           0.90   0.81    0.81     0.99
+sigma_n, nA rms                 23.3   22.2    21.8     24.5
+f_bw, MHz                       27.0   22.4    27.3     32.4
+Vote correlation rho            0.51   0.57    0.50     0.44
+Iu, nA                          9.57   9.33    9.74     9.83
+Direction of OUTP               fall   fall    fall     fall
+t0, ps                          437.5  600.1   375.3    329.4
+tau, ps                         57.7   103.2   199.6    34.6
+Offset before trim, centre, nA  3.1    2.8     1.2      1.3
+Offset before trim, sigma, nA   128.5  97.2    115.2    145.6
+Samples of the spread           40     8       8        40
+==============================  =====  ======  =======  =======
 
 6.3 Agreement with the transistors
 ----------------------------------
@@ -680,7 +784,19 @@ the larger of the two directions at 0.1 uA is the row model_delay. The table
 below gives the signed errors of the whole run, positive where the model
 reads slow.
 
-@MODELERR@
+=======  ===============  ===============  ===============
+Corner   0.05 uA          0.1 uA           0.2 uA
+         fall / rise, %   fall / rise, %   fall / rise, %
+=======  ===============  ===============  ===============
+tt       -0.04 / -0.37    -0.01 / -0.53    -0.07 / -0.43
+ss_hot   +0.24 / -0.21    +0.26 / -0.46    +0.11 / -0.43
+ss_cold  +1.67 / +0.80    +3.34 / +1.72    +2.05 / +1.09
+ff_cold  +0.10 / -0.10    +0.05 / -0.36    +0.01 / -0.20
+=======  ===============  ===============  ===============
+
+At 0.1 uA falling, the transistors and the model give 0.6355 and 0.6354 ns
+at tt and 1.0090 and 1.0427 ns at ss_cold. The largest error, 3.34 % at
+ss_cold, is the row model_span's figure and model_delay's.
 
 7. Calibration logic
 ====================
@@ -793,7 +909,9 @@ device generators. It places two parts side by side, the Wilson pair
 (``layout/latch.tcl``), joins them in metal3 and metal4, and gives each part
 its own metal3 supply rails, joined only at the VDD and VSS ports. A
 substrate guard ring, tied to the latch's VSS rail, surrounds the latch part.
-The outline is @AREA@ (``signoff run signoff/core.toml``). The picture below
+The outline is 17123 um2 (``signoff run signoff/core.toml``), against
+8966.6 um2 in the first release, most of the growth in the longer PMOS row of
+the Wilson part and the preamplifier's row of load units. The picture below
 is made by ``make datasheet``.
 
 .. image:: plots/bs_core_layout.png
@@ -830,7 +948,9 @@ every corner.
 
 ``make symmetry`` copies each side's wiring capacitances of the extracted
 core onto the other side and bisects the trip point at code 32 against the
-extracted core as drawn. The wiring's systematic offset is @SYM@.
+extracted core as drawn. The wiring's systematic offset is 3.4 nA (one side copied onto the other) and 2.2 nA (the reverse) at tt and
+1.7 nA both ways at ff_cold (``signoff sim``, outside CI), against 7.4 and
+14.3 nA on the first release's layout with the same script.
 Interleaving the cross-coupled pairs and bringing the clock in on the
 latch's centre line were drawn and not kept (bolt-sense: failures, sections
 24 and 25).
@@ -839,16 +959,30 @@ latch's centre line were drawn and not kept (bolt-sense: failures, sections
 ====================
 
 The figures of this datasheet and of the README come from one whole run of
-``.ci/run`` on a clean clone of commit @COMMIT@, with an empty HOME, on an
+``.ci/run`` on a clean clone of commit 4496a06, with an empty HOME, on an
 8-core machine (``make test``: ``signoff run`` of ``signoff/boltsense.toml``
 and ``signoff/core.toml`` with ``-j 8``), on the circuits, layout,
-testbenches and model of this design. @VERDICTS@ The figures from
+testbenches and model of this design. Both configurations ended in SIGNOFF PASS with
+``signoff/pending`` empty: every binding row was met, the stretch row
+noise_20 was printed as not reached, and the four planted faults were caught.
+The commit that carries this datasheet differs from 4496a06 in documents,
+plots, and the contribution script with its new test alone. The figures of an earlier whole run
+on commit bc5cb03, with the same circuits and layout, were the same value for
+value, except the 1 GHz testbench before its judged edges were moved
+(bolt-sense: failures, section 34). The figures from
 ``signoff sim`` and ``make`` runs outside CI are marked so where they are
 given.
 
 The table below gives the planted faults and what caught them in that run.
 
-@FAULTTABLE@
+======================  ===============================================  ===========================
+Fault                   Slip                                             Caught by
+======================  ===============================================  ===========================
+trim_msb_complement     bit 5's inverter of ``bs_trim`` on T4            trim_range, 289.6 nA
+bias_pb_extra_copies    40 PB unit copies in ``bs_bias`` instead of 30   trim_range, 440.9 nA
+logic_majority_four     ``bs_cal`` clears a bit on four votes of eight   logic_bench, 6 failures
+core_nb_via             a via missing in the core's layout               LVS of ``bs_core``
+======================  ===============================================  ===========================
 
 The second fault moves the model's DAC unit (section 6.2) by 30/33, the
 third is seen only by the scripted votes of section 7.1.
@@ -858,6 +992,30 @@ from the first and last file times of each run's folder, and every run is one
 ngspice thread. Other work shared the machine during the run, so the wall
 times are upper bounds.
 
-@CPUTABLE@
+================  ====  ===========  ============
+Testbench         Runs  CPU-min      Longest run
+================  ====  ===========  ============
+calib             32    74.7         3.2 min
+offset            80    32.0         0.6 min
+system            4     21.5         5.7 min
+model             4     10.5         2.7 min
+copy_turnon       32    7.9          0.3 min
+trim              5     5.8          1.3 min
+delay             5     4.6          1.0 min
+clock_1ghz        1     2.6          2.6 min
+flow              1     2.4          2.4 min
+stability         4     0.3          0.1 min
+noise, logic,     4     0.2          0.1 min
+reset
+================  ====  ===========  ============
 
-@CPUTOTAL@
+The whole ``.ci/run`` took 158.6 CPU-min of user and system time
+(``/usr/bin/time``), under the 180 CPU-min that a 2-core machine allows in
+CI's time, and 27.1 min of wall time, of which ``make test`` took 1624 s.
+Two to four other simulations shared the machine during the run, so the
+system testbench's 5.1 to 5.7 min a corner are upper bounds. On a machine
+loaded by other work its corners took 5.8 to 6.7 min before its time step
+and holds were changed and 4.0 to 4.5 min after (bolt-sense: failures,
+section 22). No run on an idle machine was timed, so the target of 5 min a
+corner on an idle machine is not shown by a measurement. The calibration testbench runs over the 60 CPU-min split that an
+earlier review set for it (bolt-sense: failures, section 14).

@@ -286,8 +286,9 @@ it, its severity, the fix, and the test or run that covers it.
        Iu raised from 8.6 to 9.6 nA. The 40 fixed samples give 129.9 nA at
        tt and 146.7 nA at ff_cold, a 4.6th and a 4.2nd of the trim range.
      - Project rows offset_sigma_tt and offset_sigma_ff_cold (40 samples,
-       a quarter of the range). Seeds that the project does not name were
-       not run in this revision.
+       a quarter of the range). One set of 40 other seeds at ff_cold
+       (``--seed 11``, outside CI) gave 150.8 nA with every sample inside the
+       range; the residual on those seeds was not run.
    * - DR30
      - The load's level shifter ``XMF`` (w=2, l=1) moved the trip point by
        14.3 nA a millivolt and was in no budget; its pair alone gave about

@@ -15,8 +15,10 @@ carries only the remaining 2.2 uA, so its transconductance falls and the
 transimpedance rises, by the current ratio of about 2.7 to first order, over a
 plain diode load. A clamp keeps about 0.5 uA in the load when the input falls
 below the bleed, so the stage does not slew back from VDD after IIN = 0. The
-decisions are correct again within 15 cycles of an overload at every corner
-(datasheet, section 5.1).
+decisions are correct again within 11 cycles of an overload at every corner
+(datasheet, section 5.1). A low-gain preamplifier, whose triode loads are
+biased from a diode copy so that its gain stays near 5 at every corner,
+keeps the latch's kickback off the Wilson outputs.
 
 ## 1. Block diagram
 
@@ -46,46 +48,55 @@ same table. "Extracted" means that the bench simulated the core (Wilson pair,
 preamplifier and latch) from its drawn and extracted layout, with the trim
 DAC, bias and buffers on their schematics. "Model" means the Python model of
 the datasheet, section 6, fitted to the extracted core in the same run. Every
-row is met, and `signoff/pending` is empty.
+binding row is met, the stretch row noise_20 is not reached, and
+`signoff/pending` is empty.
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
 | function_tt: wrong decisions after DONE, tt | 0 | 0 of 108 | tt | met | extracted |
 | function: wrong decisions after DONE | 0 | 0 of 108 | all four | met | extracted |
 | code_frozen: trim code changes after DONE | 0 | 0 | all four | met | extracted |
-| power: after calibration, 250 MHz | 0.6 mW | 0.2234 mW | tt | met | extracted |
-| delay: 0.1 uA overdrive, 250 MHz | 1.8 ns | 1.150 ns | ss_cold | met | extracted |
-| core_delay (core sign-off): the same row on the drawn core | 1.8 ns | 1.160 ns | ss_cold | met | extracted |
-| delay_500 (stretch): 500 MHz | 0.9 ns | 0.805 ns | tt | met | extracted |
-| residual_offset: after calibration, 8 samples a corner | 25 nA | 19.5 nA | ff_cold, sample 2 | met | extracted |
-| pretrim_offset (reported) | none | -163.6 to 521.9 nA | all four | reported | extracted |
-| pretrim_in_range: headroom on the offset's side | 0 nA | 4.2 nA | ff_cold, sample 5 | met | extracted |
+| power: after calibration, 250 MHz | 0.6 mW | 0.2494 mW | tt | met | extracted |
+| delay: 0.1 uA overdrive, 250 MHz | 1.8 ns | 1.009 ns | ss_cold | met | extracted |
+| core_delay (core sign-off): the same row on the drawn core | 1.8 ns | 1.008 ns | ss_cold | met | extracted |
+| delay_500 (stretch): 500 MHz | 0.9 ns | 0.648 ns | tt | met | extracted |
+| residual_offset: after calibration, 8 samples a corner | 25 nA | 13.5 nA | tt, sample 2 | met | extracted |
+| pretrim_offset (reported) | none | -190.1 to 141.6 nA | all four | reported | extracted |
+| pretrim_in_range: headroom on the offset's side | 0 nA | 415.4 nA | ss_cold, sample 4 | met | extracted |
 | cal_cycles: reset release to DONE | 100 | 97 | all four | met | extracted |
-| trim_range: smaller direction | 500 nA | 525.0 nA | ss_hot | met | extracted |
-| noise: 1 kHz to 1 GHz, estimate from .noise | 80 nA | 24.9 nA (schematic 32.7 nA) | tt | met | extracted |
-| noise_40 (stretch) | 40 nA | 24.9 nA (schematic 32.7 nA) | tt | met | extracted |
-| wilson_stability: worse PARK state | 60 deg | 69.5 deg | ff_cold | met | extracted |
-| model_delay: model's delay at 0.1 uA against the transistors | 20 % | 9.96 % | ss_cold | met | model against extracted |
+| trim_range: smaller direction | 500 nA | 587.6 nA | ss_hot | met | extracted |
+| noise: 1 kHz to 1 GHz, estimate from .noise | 80 nA | 23.3 nA (schematic 31.8 nA) | tt | met | extracted |
+| noise_40 (stretch) | 40 nA | 23.3 nA (schematic 31.8 nA) | tt | met | extracted |
+| wilson_stability: worse PARK state | 60 deg | 64.5 deg | ff_cold | met | extracted |
+| model_delay: model's delay at 0.1 uA against the transistors | 20 % | 3.34 % | ss_cold | met | model against extracted |
 | logic_bench: failed checks of the cocotb bench of bs_cal around the model | 0 | 0 of 510 | none | met | RTL on Icarus |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 of 1900 instants | none | met | RTL on Icarus |
 | flow_violations: routing, DRC and antenna after the stock flow | 0 | 0 | flow's own | met | routed |
 | flow_slack_slow: worst setup and hold slack, 5 % derate | 0 ns | 0.164 ns (hold) | ss, 100 C, 1.60 V | met | routed |
 | flow_slack_fast: worst setup and hold slack, 5 % derate | 0 ns | 0.093 ns (hold) | ff, -40 C, 1.95 V | met | routed |
-| copy_turn_on (project row): copy settling after PARK rises, 8 samples a corner | 20 us | 10.79 us | ss_hot, sample 8 | met | extracted |
-| trim_range_ff_hot_low (project row): ff, 85 C, 1.62 V | 500 nA | 527.1 nA | ff_cold at 85 C, 1.62 V | met | extracted |
-| settle_cycles (project row): after a step of 3 uA or less | 13 | 11 | ss_hot | met | extracted |
-| recovery_cycles (project row): after an overload | 16 | 15 | ss_hot | met | extracted |
+| copy_turn_on (project row): copy settling after PARK rises, 8 samples a corner | 20 us | 10.86 us | ss_hot, sample 3 | met | extracted |
+| trim_range_ff_hot_low (project row): ff, 85 C, 1.62 V | 500 nA | 589.5 nA | ff_cold at 85 C, 1.62 V | met | extracted |
+| settle_cycles (project row): after a step of 3 uA or less | 13 | 10 | ss_hot | met | extracted |
+| recovery_cycles (project row): after an overload | 16 | 11 | ss_hot | met | extracted |
+| offset_sigma_tt (project row): spread before trim, 40 samples | 150 nA | 129.9 nA | tt | met | extracted |
+| offset_sigma_ff_cold (project row): the same at ff_cold | 154 nA | 146.7 nA | ff_cold | met | extracted |
+| model_span (project row): model's delay at 0.05, 0.1 and 0.2 uA | 10 % | 3.34 % | ss_cold | met | model against extracted |
+| noise_20 (project row, stretch) | 20 nA | 23.3 nA | tt | not reached | extracted |
+| clock_1ghz (project row): wrong decisions at a continuous 1 GHz clock | 0 | 0 of 48 | tt | met | extracted |
+| clock_1ghz_judged (project row) | 48 | 48 | tt | met | extracted |
+| delay_1ghz (project row, stretch): delay at 1 GHz | 0.87 ns | 0.658 ns | tt | met | extracted |
 
-The specification sets noise on the schematic; the configuration judges it on
-the extracted core, and the schematic's figure from `signoff sim` is given
-beside it. The core's layout passes DRC in the kit's KLayout deck and Magic's
-full rules and matches its schematic in LVS. The four planted faults are
-caught: `trim_msb_complement` (a copied inverter line in `bs_trim`) and
-`bias_pb_extra_copies` (three extra PB copies in `bs_bias`, which weaken the
-model's DAC unit by 30/33) by trim_range, `logic_majority_four` (a majority
-of four in `bs_cal`) by logic_bench, and `core_nb_via` (a missing via in the
-core's layout) by LVS. The smallest margin is that of pretrim_in_range at
-ff_cold, where the model puts about 1.4 % of parts outside the trim range
+The offset-spread rows hold the sigma of 40 fixed samples to a quarter of
+the smaller trim range at that corner (603.3 nA at tt, 618.5 nA at ff_cold).
+The revision's goal of a 4.5th is met at tt and missed at ff_cold (a 4.2nd),
+where the Wilson mirror alone gives about 146 nA on the schematic (datasheet,
+section 5.3). The planted faults are caught: `trim_msb_complement` (a copied
+inverter line in `bs_trim`) and `bias_pb_extra_copies` (ten extra PB copies in
+`bs_bias`, which weaken the model's DAC unit by 30/40) by trim_range,
+`logic_majority_four` (a majority of four in `bs_cal`) by logic_bench, and
+`core_nb_via` (a missing via in the core's layout) by LVS. The model's
+records put no part outside the trim range but 6.7 to 8.1 % of parts beyond
+a 25 nA residual with noisy, correlated votes, against a target of 1 %
 (datasheet, section 5.3).
 
 signoff's own table of the whole run (`build/signoff/boltsense/spec/table.md`)

@@ -1016,6 +1016,9 @@ Two to four other simulations shared the machine during the run, so the
 system testbench's 5.1 to 5.7 min a corner are upper bounds. On a machine
 loaded by other work its corners took 5.8 to 6.7 min before its time step
 and holds were changed and 4.0 to 4.5 min after (bolt-sense: failures,
-section 22). No run on an idle machine was timed, so the target of 5 min a
-corner on an idle machine is not shown by a measurement. The calibration testbench runs over the 60 CPU-min split that an
+section 22). A second ``.ci/run`` on a clean clone of commit 13d14b3, with
+nothing else running on the machine, gave the same values, value for value,
+in 148.5 CPU-min and 23.3 min of wall time (``make test`` 1398 s), and there
+the system testbench's corners took 4.2 to 4.8 min (tt 4.6, ss_hot 4.2,
+ss_cold 4.4, ff_cold 4.8) and the calibration testbench 62.2 CPU-min. The calibration testbench runs over the 60 CPU-min split that an
 earlier review set for it (bolt-sense: failures, section 14).

@@ -295,7 +295,7 @@ it, its severity, the fix, and the test or run that covers it.
        80 nA.
      - high
      - Follower and its sink at 16 um2 each (w=8, l=2 and w=4, l=4), the
-       clamp's replica follower alike. The pair now gives 12 to 13 nA on the
+       clamp's replica follower alike. The pair now gives 18 to 21 nA on the
        schematic. The followers are still drawn one a stage, not as an
        interleaved pair.
      - ``make contributions`` (datasheet, section 5.3).

@@ -33,27 +33,14 @@ UNIT_SPREAD = 0.1
 DECIDED = 2.95 * PERIOD
 HELD_UNTIL = 3.45 * PERIOD
 
-# The DUT comes first and the kit cells are the same in both forms, so every
+# The DUT comes first and the kit cells are the same in every form, so every
 # form draws the same mismatch sample from the same seed.
-CIRCUIT = """
+DUT = """
 XDUT  vdd 0 iin iref ib clk park t0 t1 t2 t3 t4 t5 outp outn boltsense
+"""
 
-Vdd   vdd   0  {vdd}
-Vdig  vdig  0  {vdd}
-Iin   0 nin  {iref+idiff}
-Vmin  nin   iin  0
-Rin   iin   0  5meg
-Cin   iin   0  0.2p
-Iref  0 nref {iref}
-Vmref nref  iref 0
-Rref  iref  0  5meg
-Cref  iref  0  0.2p
-Ib    0 ib   6u
-Rb    ib    0  5meg
-Cb    ib    0  0.2p
-
-Vclk  clksrc 0 PULSE(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
-Xckb  clksrc 0 0 vdig vdig clk      sky130_fd_sc_hd__clkbuf_4
+# Clock, reset and trim buffers, and the flops that load OUTP and OUTN
+CELLS = """Xckb  clksrc 0 0 vdig vdig clk      sky130_fd_sc_hd__clkbuf_4
 Xrsb  rstsrc 0 0 vdig vdig cal_rstn sky130_fd_sc_hd__clkbuf_4
 Xcka  clk    0 0 vdig vdig cal_clk  sky130_fd_sc_hd__buf_2
 Xop   cal_park hold 0 0 vdig vdig parkop sky130_fd_sc_hd__or2_1
@@ -70,6 +57,24 @@ Xfn   clk outn 0 0 vdig vdig qfn sky130_fd_sc_hd__dfxtp_1
 Cwp   outp  0  10f
 Cwn   outn  0  10f
 """
+
+CIRCUIT = DUT + """
+Vdd   vdd   0  {vdd}
+Vdig  vdig  0  {vdd}
+Iin   0 nin  {iref+idiff}
+Vmin  nin   iin  0
+Rin   iin   0  5meg
+Cin   iin   0  0.2p
+Iref  0 nref {iref}
+Vmref nref  iref 0
+Rref  iref  0  5meg
+Cref  iref  0  0.2p
+Ib    0 ib   6u
+Rb    ib    0  5meg
+Cb    ib    0  0.2p
+
+Vclk  clksrc 0 PULSE(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
+""" + CELLS
 
 # Calibration: the Verilated logic drives PARK and TRIM
 LOGIC = """
@@ -114,9 +119,13 @@ def top_cell():
     return re.sub(r"(?im)^\.include.*$", "", text)
 
 
+def cosim():
+    """The calibration logic's d_cosim instance and models."""
+    return (ROOT / "benches" / "include" / "bs_cal_cosim.inc").read_text().replace("$ROOT", str(ROOT))
+
+
 def deck(form, env):
-    cosim = (ROOT / "benches" / "include" / "bs_cal_cosim.inc").read_text().replace("$ROOT", str(ROOT))
-    body = LOGIC.format(cosim=cosim, release=RELEASE, release_end=RELEASE + 100e-12) if form == "logic" else HELD
+    body = LOGIC.format(cosim=cosim(), release=RELEASE, release_end=RELEASE + 100e-12) if form == "logic" else HELD
     return "\n".join([
         f"* bolt-sense {form} bench",
         f'.include "{env["header"]}"',

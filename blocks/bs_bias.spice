@@ -34,6 +34,9 @@ XMPL1   PBL   PBL  VDD   VDD  sky130_fd_pr__pfet_01v8  w=3.75 l=6 ad=1.088 as=1.
 XMPL2   PBL   PBL  VDD   VDD  sky130_fd_pr__pfet_01v8  w=3.75 l=6 ad=1.088 as=1.088 pd=8.08 ps=8.08  $ copy of a bleed finger
 
 * PB: a string of seventeen into 30 unit copies, about IB / 625
+* After a supply ramp only the string pulls PB down, across the gates of these
+* copies and the DAC's 64 units, so the unit is small (w=1 l=7): PB settles in
+* 7 to 8 us, where units of 60 um2 took 57 us.
 XMU1    PB    NB   u1    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
 XMU2    u1    NB   u2    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
 XMU3    u2    NB   u3    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
@@ -52,35 +55,35 @@ XMU15   u14   NB   u15   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.
 XMU16   u15   NB   u16   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
 XMU17   u16   NB   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
 
-XMP1    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP2    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP3    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP4    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP5    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP6    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP7    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP8    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP9    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP10   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP11   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP12   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP13   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP14   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP15   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP16   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP17   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP18   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP19   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP20   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP21   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP22   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP23   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP24   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP25   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP26   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP27   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP28   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP29   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
-XMP30   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3 l=20   ad=0.87  as=0.87  pd=6.58  ps=6.58  $ DAC unit copy, sets the PB ratio
+XMP1    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP2    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP3    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP4    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP5    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP6    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP7    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP8    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP9    PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP10   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP11   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP12   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP13   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP14   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP15   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP16   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP17   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP18   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP19   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP20   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP21   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP22   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP23   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP24   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP25   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP26   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP27   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP28   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP29   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
+XMP30   PB    PB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1 l=7    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ DAC unit copy, sets the PB ratio
 
 .ends bs_bias

@@ -10,7 +10,7 @@ BITS = 6
 OUTPUT = pathlib.Path(__file__).with_name("bs_trim_dac.spice")
 
 # Device sizes, um
-UNIT_W, UNIT_L = 3, 20
+UNIT_W, UNIT_L = 1, 7
 SWITCH_W, SWITCH_L = 1, 0.15
 WIRE_LOAD_FF = 5
 
@@ -52,7 +52,7 @@ def netlist():
         count = 2 ** k
         node = f"D{k}"
         lines += ["", f"* Bit {k}, {count} unit{'s' if count > 1 else ''}"]
-        lines += [unit(f"XU{k}_{i}", node, "60 um2: 1.3 % sigma at 8.6 nA") for i in range(count)]
+        lines += [unit(f"XU{k}_{i}", node, "7 um2: PB settles in the reset hold") for i in range(count)]
         lines.append(switch(f"XSA{k}", node, f"T{k}B", "AIN", "5 mV drop at 32 units"))
         lines.append(switch(f"XSR{k}", node, f"T{k}", "AREF", "5 mV drop at 32 units"))
         lines.append(wire_load(node))

@@ -115,6 +115,15 @@ must stay low for at least 20 us. The copy current settles to 1 %, and PA -
 PB to 1 nA, within 9.2 to 10.9 us after PARK rises (testbench
 ``copy_turnon``, eight mismatch samples at each of the four corners).
 
+The same hold serves a power-up. RST_N must be low while VDD ramps and stay
+low for 20 us after VDD reaches its level. After a ramp of 1 us from 0 V, with
+IIN, IREF and IB flowing from the start, the DAC unit, bleed, copy and NB
+currents lie within 0.06 % of their operating points at the release, and
+the search ends on the code nearest the offset with a residual of at most
+8.5 nA at the four corners (testbench ``powerup``, section 4). Ramps of
+10 ns and 100 us gave the same code and residual at tt (``signoff sim``
+outside CI).
+
 After the synchronised release of RST_N the search runs from code 100000. A
 bit settles for 2, 10, 8, 6, 5 and 4 cycles (bits 5 to 0), then eight
 decisions are taken. Five or more decisions for IIN larger clear the trial
@@ -141,7 +150,8 @@ of section 5.4.
 ---------
 
 A new reset recalibrates. DONE falls and PARK rises as soon as RST_N falls,
-and the trim code returns to 100000. RST_N must again stay low for 20 us.
+and the trim code returns to 100000. RST_N must again stay low for 20 us,
+the same hold as after a power-up (section 3.1).
 From power-up the outputs of ``bs_cal`` are known within the reset pulse,
 with or without a running clock (section 7).
 
@@ -752,8 +762,8 @@ before trim is normal about the nominal offset (the ``trim`` testbench's trip
 point at code 32 plus Iu), with the rms spread of the 40 samples of the
 ``offset`` testbench at tt and ff_cold and of the eight samples of the
 ``calib`` testbench at ss_hot and ss_cold, where the offset testbench does not
-run. The bit errors e_k are normal with 1.3 % / sqrt(2^k), the matching of
-the DAC's unit (60 um2 ``pfet_01v8``) by the kit's constants; no run measures
+run. The bit errors e_k are normal with 3.8 % / sqrt(2^k), the matching of
+the DAC's unit (7 um2 ``pfet_01v8``) by the kit's constants; no run measures
 them. The table below gives the parameters of the whole run of section 9,
 with t0 and tau for the slower direction.
 
@@ -984,7 +994,7 @@ logic_majority_four     ``bs_cal`` clears a bit on four votes of eight   logic_b
 core_nb_via             a via missing in the core's layout               LVS of ``bs_core``
 ======================  ===============================================  ===========================
 
-The second fault moves the model's DAC unit (section 6.2) by 30/33, the
+The second fault moves the model's DAC unit (section 6.2) by 30/40, the
 third is seen only by the scripted votes of section 7.1.
 
 The table below gives each testbench's CPU time in that run. Times are taken

@@ -380,3 +380,9 @@ it, its severity, the fix, and the test or run that covers it.
        at tt and missed at ff_cold.
      - ``make contributions``; rows offset_sigma_tt, offset_sigma_ff_cold
        and residual_offset.
+   * - DR45
+     - A 1 us supply ramp and a 20 us reset hold left PB near VDD, and the
+       search ended at code 63.
+     - high
+     - DAC units and their PB copies cut from 60 to 7 um2.
+     - Rows powerup_code_step, powerup_residual, powerup_bias.

@@ -26,9 +26,9 @@ OFFSET_ROWS = {"tt": "offset_sigma_tt", "ff_cold": "offset_sigma_ff_cold"}
 OFFSET_SAMPLES = 40
 CALIB_SAMPLES = 8
 
-# One DAC unit is a pfet of 60 um2; its current mismatch is 1.3 % sigma at
-# 8.6 nA by the kit's matching constant (the unit's own sizing note).
-UNIT_MISMATCH = 0.013
+# One DAC unit is a pfet of 7 um2 in weak inversion; its current mismatch is
+# 3.8 % sigma by the kit's matching constant (1.3 % at 60 um2, scaled by area).
+UNIT_MISMATCH = 0.038
 
 DRAWS = 20000
 SEED = 7

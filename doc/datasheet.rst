@@ -205,16 +205,16 @@ whole run of section 9.
    * - residual_offset: after calibration, noiseless, 8 samples a corner
      - 25 nA
      - 13.5 nA
-     - tt, sample 2
+     - ss_cold, sample 3
      - extracted
    * - pretrim_offset (reported): offset before trim
      - none
-     - -190.1 to 141.6 nA
+     - -189.6 to 145.2 nA
      - ss_cold s4, ff_cold s6
      - extracted
    * - pretrim_in_range: trim range on the offset's side less the offset
      - 0 nA
-     - 415.4 nA
+     - 417.4 nA
      - ss_cold, sample 4
      - extracted
    * - cal_cycles: reset release to DONE
@@ -224,27 +224,27 @@ whole run of section 9.
      - extracted
    * - trim_range: smaller direction
      - 500 nA
-     - 587.6 nA
+     - 586.6 nA
      - ss_hot
      - extracted
    * - noise: 1 kHz to 1 GHz, estimate from .noise
      - 80 nA
-     - 23.3 nA (schematic 31.8 nA)
+     - 23.6 nA (schematic 32.3 nA)
      - tt
      - extracted
    * - noise_40 (stretch)
      - 40 nA
-     - 23.3 nA (schematic 31.8 nA)
+     - 23.6 nA (schematic 32.3 nA)
      - tt
      - extracted
    * - wilson_stability: phase margin, worse PARK state
      - 60 deg
-     - 64.5 deg
+     - 63.0 deg
      - ff_cold
      - extracted
    * - model_delay: model's delay at 0.1 uA against the transistors
      - 20 %
-     - 3.34 %
+     - 3.32 %
      - ss_cold
      - model against extracted
    * - logic_bench: failed checks around the model
@@ -287,34 +287,51 @@ whole run of section 9.
      - 589.5 nA
      - ff_cold at 85 C, 1.62 V
      - extracted
+   * - powerup_code_step (project row): code after a power-up against the
+       code nearest the offset
+     - 1
+     - 0
+     - every corner
+     - extracted
+   * - powerup_residual (project row): residual at that code
+     - 25 nA
+     - 8.5 nA
+     - ss_cold
+     - extracted
+   * - powerup_bias (project row): bias currents at the release after a
+       power-up
+     - 1 %
+     - 0.059 %
+     - ff_cold
+     - extracted
    * - settle_cycles (project row): after a step of 3 uA or less
      - 13
-     - 10
+     - 9
      - ss_hot
      - extracted
    * - recovery_cycles (project row): after an overload
      - 16
-     - 11
+     - 10
      - ss_hot
      - extracted
    * - offset_sigma_tt (project row): spread before trim, 40 samples
      - 150 nA
-     - 129.9 nA
+     - 130.2 nA
      - tt
      - extracted
    * - offset_sigma_ff_cold (project row): the same at ff_cold
      - 154 nA
-     - 146.7 nA
+     - 147.3 nA
      - ff_cold
      - extracted
    * - model_span (project row): model's delay at 0.05 to 0.2 uA
      - 10 %
-     - 3.34 %
+     - 3.32 %
      - ss_cold
      - model against extracted
    * - noise_20 (project row, stretch)
      - 20 nA
-     - 23.3 nA, not reached
+     - 23.6 nA, not reached
      - tt
      - extracted
    * - clock_1ghz (project row): wrong decisions at 1 GHz
@@ -334,7 +351,7 @@ whole run of section 9.
      - extracted
 
 Every binding row is met. The stretch row noise_20 is not reached. The
-smallest margins are those of offset_sigma_ff_cold and offset_sigma_tt (5
+smallest margins are those of offset_sigma_ff_cold and offset_sigma_tt (4
 and 13 % below their limits), and the revision's goal of a spread of a 4.5th
 of the range is missed at ff_cold (a 4.2nd).
 
@@ -354,41 +371,41 @@ worst figures of the specification's rows are in section 4.
 Quantity                                            tt         ss_hot     ss_cold    ff_cold
 ==================================================  =========  =========  =========  =========
 Trim code after calibration, no mismatch            32         32         32         32
-Settling after a step of 3 uA or less, cycles       8          10         9          7
-Recovery after an overload, cycles                  9          11         9          8
+Settling after a step of 3 uA or less, cycles       7          9          8          6
+Recovery after an overload, cycles                  9          10         8          7
 Power after calibration, mW                         0.2494     0.2147     0.2135     0.2879
 Clock-to-output delay, 0.1 uA, 250 MHz, ns          0.636      0.924      1.009      0.457
-DAC unit Iu, nA                                     9.58       9.34       9.74       9.84
-Trim range, smaller direction, nA                   603.3      587.6      613.4      618.5
-Wilson loop phase margin, PARK low, deg             70.0       70.7       70.2       69.2
-Wilson loop phase margin, PARK high, deg            65.7       67.5       67.8       64.5
+DAC unit Iu, nA                                     9.57       9.32       9.69       9.81
+Trim range, smaller direction, nA                   602.3      586.6      610.2      617.5
+Wilson loop phase margin, PARK low, deg             68.9       69.6       68.8       68.2
+Wilson loop phase margin, PARK high, deg            64.2       66.0       66.1       63.0
 V(AIN), PARK low, V                                 1.032      1.016      1.128      1.041
 Drain headroom of PA, V                             0.521      0.336      0.272      0.709
 Drain headroom of the DAC units, V                  0.702      0.530      0.432      0.879
 Copy settling after PARK rises, worst sample, us    10.20      10.86      9.80       9.47
 Transimpedance IIN to LP - LN, kOhm                 292.6      345.9      287.0      244.0
-Bandwidth IIN to LP - LN, -3 dB, MHz                27.1       22.4       27.4       32.4
-Group delay IIN to LP - LN, low frequency, ns       10.9       13.1       10.8       9.1
+Bandwidth IIN to LP - LN, -3 dB, MHz                28.5       23.8       29.2       33.9
+Group delay IIN to LP - LN, low frequency, ns       10.3       12.3       10.1       8.6
 ==================================================  =========  =========  =========  =========
 
 The last three lines come from the ``frontend`` testbench (``signoff sim``
 outside CI, on the design of this datasheet), which no row uses. The
-front end's bandwidth is 22.4 MHz at its worst corner, against 14.6 MHz in
+front end's bandwidth is 23.8 MHz at its worst corner, against 14.6 MHz in
 the first release.
 
 The drain headroom of PA at ss_cold is 0.27 V, below the 0.4 V that the
 architecture's budget gives it. The residual offset at ss_cold is still within
-12.5 nA on all eight samples. The settling and recovery figures count the
+13.5 nA on all eight samples. The settling and recovery figures count the
 cycles after a level step up to the last wrong decision. The system testbench
 holds the two overloads and the levels after them for 24 cycles and the other
 levels for 21, and judges the last eight decisions of each, so a level leaves
 16 cycles to recover or 13 to settle before its judged eight, which are the
 limits of the project rows recovery_cycles and settle_cycles.
 
-Over eight mismatch samples a corner, the offset before trim spans -190.1 to
-141.6 nA, the residual after calibration 0.5 to 13.5 nA, and the copy error
+Over eight mismatch samples a corner, the offset before trim spans -189.6 to
+145.2 nA, the residual after calibration 0.5 to 13.5 nA, and the copy error
 (PA - PB at the first vote) -6.2 to 5.5 nA. The smallest margin of the offset
-to the trim range is 415.4 nA (ss_cold, sample 4).
+to the trim range is 417.4 nA (ss_cold, sample 4).
 
 5.2 Delay
 ---------
@@ -502,15 +519,16 @@ extracted core.
 Corner      Trim range,   Limit,      Sigma of 40  Range over
             smaller, nA   nA          samples, nA  sigma
 ==========  ============  ==========  ===========  ==============
-tt          603.3         150         129.9        4.64
-ff_cold     618.5         154         146.7        4.22
+tt          602.3         150         130.2        4.63
+ff_cold     617.5         154         147.3        4.19
 ==========  ============  ==========  ===========  ==============
 
 The goal of a 4.5th of the range is met at tt and missed at ff_cold. On 40
 seeds that the configuration does not use (``signoff sim ... offset --corner
-ff_cold --seed 11``, outside CI) the sigma at ff_cold is 150.8 nA and every
-sample lies between -483.9 and 197.1 nA, inside the range; the residual
-after calibration was not run on those seeds. On its
+ff_cold --seed 11``, outside CI, with the DAC unit of 60 um2 that preceded
+this design) the sigma at ff_cold was 150.8 nA and every sample lay between
+-483.9 and 197.1 nA, inside the range; that run was not repeated with the
+7 um2 unit, and the residual after calibration was not run on those seeds. On its
 first three samples the offset testbench agrees with the ``calib``
 testbench's offset before trim, which uses two trip points and the measured
 Iu, as the table below gives (whole run).
@@ -519,17 +537,20 @@ Iu, as the table below gives (whole run).
 Corner      Sample  Offset bench,   Calibration,    Difference,
                     nA              nA              nA
 ==========  ======  ==============  ==============  ==========
-tt          1       -112.9          -118.2          5.3
-tt          2       -125.9          -126.9          1.0
-tt          3       12.1            11.8            0.3
-ff_cold     1       -130.9          -136.8          5.9
-ff_cold     2       -159.9          -161.6          1.7
-ff_cold     3       5.1             5.0             0.1
+tt          1       -106.9          -123.5          16.6
+tt          2       -123.9          -129.9          6.0
+tt          3       10.1            9.7             0.4
+ff_cold     1       -123.9          -143.5          19.6
+ff_cold     2       -157.9          -164.3          6.4
+ff_cold     3       3.1             2.9             0.2
 ==========  ======  ==============  ==============  ==========
 
-The difference grows with the offset, because the offset testbench adds the
-nominal Iu of 9.6 nA where the calibration testbench measures each sample's
-own (9.2 to 9.7 nA on these samples).
+The difference grows with the offset. The offset testbench adds the nominal
+Iu of 9.6 nA to its trip point at code 32, where the calibration testbench
+extrapolates from trip points at the code of DONE and at code 0 or 63 with
+each sample's own Iu (9.2 to 9.6 nA on these samples), so the bit weights'
+mismatch enters the two differently. With the 60 um2 unit that preceded this
+design the differences were 5.9 nA at most.
 
 The fixed samples cannot show a yield, so ``make records`` draws 20000 parts
 a corner from the model (section 6), with the offset before trim normal about
@@ -544,18 +565,18 @@ Corner      Offset      Trim range    Parts      Residual   Over 25 nA,  Over 25
             sigma, nA   each way, nA  outside    3 sigma,   correlated   independent
                                       the range  nA         votes        votes
 ==========  ==========  ============  =========  =========  ===========  ===========
-tt          128.5       602.9         0.00 %     41.7       7.9 %        2.9 %
-ss_hot      97.2        587.7         0.00 %     41.8       7.8 %        2.4 %
-ss_cold     115.2       613.5         0.00 %     39.9       6.7 %        2.2 %
-ff_cold     145.6       619.1         0.00 %     42.2       8.1 %        3.5 %
+tt          128.9       602.3         0.00 %     42.0       8.2 %        3.1 %
+ss_hot      98.1        587.0         0.00 %     41.9       7.9 %        2.6 %
+ss_cold     116.9       609.8         0.00 %     40.0       6.8 %        2.6 %
+ff_cold     146.2       618.9         0.00 %     42.2       8.2 %        3.8 %
 ==========  ==========  ============  =========  =========  ===========  ===========
 
 The residual row is noiseless and is met on every sample. With noise in the
 votes a bit whose margin lies within the noise can go either way, and eight
 votes 4 ns apart share most of their noise, so their majority averages
 little of it. No part of the 20000 a corner lies outside the trim range. The target of
-1 % of parts beyond 25 nA is missed at every corner, by 5.7 (ss_cold) to 7.1
-(ff_cold) points: the noise of section 5.5 is as large as a DAC step's
+1 % of parts beyond 25 nA is missed at every corner, by 5.8 (ss_cold) to 7.2
+(tt and ff_cold) points: the noise of section 5.5 is as large as a DAC step's
 worth of margin, and eight correlated votes do not average it down. The picture below gives the residuals within
 +-60 nA; the parts outside the range lie beyond it.
 
@@ -568,7 +589,7 @@ The picture below gives the model's probability of a wrong decision after
 calibration against the input difference, averaged over both signs and over
 1000 of the residuals drawn in section 5.3, with the correlated noise of
 section 6.1 (``make records``, whole run's parameters). At 0.1 uA it is
-1.4e-4 at tt, 8.8e-5 at ss_hot, 7.0e-5 at ss_cold and 2.1e-4 at ff_cold. The specification's function rows are judged on noiseless
+1.6e-4 at tt, 1.0e-4 at ss_hot, 8.0e-5 at ss_cold and 2.4e-4 at ff_cold. The specification's function rows are judged on noiseless
 transistors; ngspice's devices make no noise in a transient, so these rates
 come from the model alone.
 
@@ -586,8 +607,8 @@ most 20 nA at tt and ss_hot) judge it on the extracted core.
 ==========  =============  =============
 Corner      Schematic      Extracted
 ==========  =============  =============
-tt          31.8 nA rms    23.3 nA rms
-ss_hot      30.1 nA rms    22.2 nA rms
+tt          32.3 nA rms    23.6 nA rms
+ss_hot      30.6 nA rms    22.6 nA rms
 ==========  =============  =============
 
 The ``noise`` testbench splits the integrated noise by block from each
@@ -598,8 +619,8 @@ schematic, where the core's blocks keep their names (``signoff sim ... noise
 ==========  ============  ============  ========  ======  =======
 Corner      Wilson A      Wilson B      Preamp    Trim    Bias
 ==========  ============  ============  ========  ======  =======
-tt          22.3 nA       22.0 nA       4.7 nA    3.0 nA  0.03 nA
-ss_hot      21.1 nA       20.8 nA       4.5 nA    2.6 nA  0.03 nA
+tt          22.7 nA       22.3 nA       4.7 nA    3.0 nA  0.03 nA
+ss_hot      21.5 nA       21.2 nA       4.5 nA    2.6 nA  0.02 nA
 ==========  ============  ============  ========  ======  =======
 
 The Wilson stages make nearly all of it, and the latch's own share is below
@@ -694,16 +715,16 @@ gives them on the extracted core, with IIN and IREF at the same current, from
 Corner   IREF     Transimp.,   BW, MHz    Group        Cycles  5 MHz        Cycles
                   kOhm                    delay, ns            delay, ns
 =======  =======  ===========  =========  ===========  ======  ===========  ======
-tt       3.75 uA  207.5        20.7       12.35        3.09    12.90        3.22
-tt       6 uA     292.6        27.1       10.91        2.73    11.12        2.78
-tt       8.25 uA  252.3        35.4       8.68         2.17    8.81         2.20
-ss_hot   3.75 uA  248.5        16.8       15.17        3.79    15.78        3.94
-ss_hot   6 uA     345.9        22.4       13.12        3.28    13.34        3.34
-ss_hot   8.25 uA  278.6        29.8       10.29        2.57    10.45        2.61
+tt       3.75 uA  207.5        22.1       11.52        2.88    12.17        3.04
+tt       6 uA     292.6        28.5       10.29        2.57    10.54        2.63
+tt       8.25 uA  252.3        36.8       8.17         2.04    8.32         2.08
+ss_hot   3.75 uA  248.4        18.1       14.09        3.52    14.87        3.72
+ss_hot   6 uA     345.9        23.8       12.31        3.08    12.60        3.15
+ss_hot   8.25 uA  278.6        31.3       9.61         2.40    9.81         2.45
 =======  =======  ===========  =========  ===========  ======  ===========  ======
 
-Over the flash's references the latency spans 2.2 to 3.2 cycles at tt and 2.6
-to 3.9 cycles at ss_hot, so an encoder that reads the slices on one edge must
+Over the flash's references the latency spans 2.1 to 3.0 cycles at tt and 2.5
+to 3.7 cycles at ss_hot, so an encoder that reads the slices on one edge must
 allow about two cycles of skew between them.
 
 The latency counts the front end only; the latch decides at the next rising
@@ -772,15 +793,15 @@ Parameter                       tt     ss_hot  ss_cold  ff_cold
 ==============================  =====  ======  =======  =======
 A, IIN to LP - LN, kOhm         292.6  345.9   287.0    244.0
 V1, V                           0.90   0.81    0.81     0.99
-sigma_n, nA rms                 23.3   22.2    21.8     24.5
-f_bw, MHz                       27.0   22.4    27.3     32.4
-Vote correlation rho            0.51   0.57    0.50     0.44
-Iu, nA                          9.57   9.33    9.74     9.83
+sigma_n, nA rms                 23.6   22.6    22.2     24.8
+f_bw, MHz                       28.5   23.8    29.2     33.8
+Vote correlation rho            0.49   0.55    0.48     0.43
+Iu, nA                          9.56   9.32    9.68     9.82
 Direction of OUTP               fall   fall    fall     fall
-t0, ps                          437.5  600.1   375.3    329.4
-tau, ps                         57.7   103.2   199.6    34.6
+t0, ps                          437.5  600.2   375.8    329.4
+tau, ps                         57.7   103.2   199.4    34.6
 Offset before trim, centre, nA  3.1    2.8     1.2      1.3
-Offset before trim, sigma, nA   128.5  97.2    115.2    145.6
+Offset before trim, sigma, nA   128.9  98.1    116.9    146.2
 Samples of the spread           40     8       8        40
 ==============================  =====  ======  =======  =======
 
@@ -800,12 +821,12 @@ Corner   0.05 uA          0.1 uA           0.2 uA
 =======  ===============  ===============  ===============
 tt       -0.04 / -0.37    -0.01 / -0.53    -0.07 / -0.43
 ss_hot   +0.24 / -0.21    +0.26 / -0.46    +0.11 / -0.43
-ss_cold  +1.67 / +0.80    +3.34 / +1.72    +2.05 / +1.09
+ss_cold  +1.67 / +0.80    +3.32 / +1.72    +2.04 / +1.09
 ff_cold  +0.10 / -0.10    +0.05 / -0.36    +0.01 / -0.20
 =======  ===============  ===============  ===============
 
 At 0.1 uA falling, the transistors and the model give 0.6355 and 0.6354 ns
-at tt and 1.0090 and 1.0427 ns at ss_cold. The largest error, 3.34 % at
+at tt and 1.0089 and 1.0424 ns at ss_cold. The largest error, 3.32 % at
 ss_cold, is the row model_span's figure and model_delay's.
 
 7. Calibration logic
@@ -969,27 +990,24 @@ latch's centre line were drawn and not kept (bolt-sense: failures, sections
 ====================
 
 The figures of this datasheet and of the README come from one whole run of
-``.ci/run`` on a clean clone of commit 4496a06, with an empty HOME, on an
+``.ci/run`` on a clean clone of commit 18753b7, with an empty HOME, on an
 8-core machine (``make test``: ``signoff run`` of ``signoff/boltsense.toml``
 and ``signoff/core.toml`` with ``-j 8``), on the circuits, layout,
 testbenches and model of this design. Both configurations ended in SIGNOFF PASS with
 ``signoff/pending`` empty: every binding row was met, the stretch row
 noise_20 was printed as not reached, and the four planted faults were caught.
-The commit that carries this datasheet differs from 4496a06 in documents,
-plots, and the contribution script with its new test alone. The figures of an earlier whole run
-on commit bc5cb03, with the same circuits and layout, were the same value for
-value, except the 1 GHz testbench before its judged edges were moved
-(bolt-sense: failures, section 34). The figures from
-``signoff sim`` and ``make`` runs outside CI are marked so where they are
-given.
+The commit that carries this datasheet differs from 18753b7 in documents and
+plots alone. The figures from ``signoff sim`` and ``make`` runs outside CI
+are marked so where they are given; the crossings of section 5.6 and the
+contribution table of section 5.3 were not run again with the 7 um2 DAC unit.
 
 The table below gives the planted faults and what caught them in that run.
 
 ======================  ===============================================  ===========================
 Fault                   Slip                                             Caught by
 ======================  ===============================================  ===========================
-trim_msb_complement     bit 5's inverter of ``bs_trim`` on T4            trim_range, 289.6 nA
-bias_pb_extra_copies    40 PB unit copies in ``bs_bias`` instead of 30   trim_range, 440.9 nA
+trim_msb_complement     bit 5's inverter of ``bs_trim`` on T4            trim_range, 288.6 nA
+bias_pb_extra_copies    40 PB unit copies in ``bs_bias`` instead of 30   trim_range, 440.7 nA
 logic_majority_four     ``bs_cal`` clears a bit on four votes of eight   logic_bench, 6 failures
 core_nb_via             a via missing in the core's layout               LVS of ``bs_core``
 ======================  ===============================================  ===========================
@@ -999,36 +1017,39 @@ third is seen only by the scripted votes of section 7.1.
 
 The table below gives each testbench's CPU time in that run. Times are taken
 from the first and last file times of each run's folder, and every run is one
-ngspice thread. Other work shared the machine during the run, so the wall
-times are upper bounds.
+ngspice thread. Nothing else ran on the machine during the run.
 
 ================  ====  ===========  ============
 Testbench         Runs  CPU-min      Longest run
 ================  ====  ===========  ============
-calib             32    74.7         3.2 min
-offset            80    32.0         0.6 min
-system            4     21.5         5.7 min
-model             4     10.5         2.7 min
-copy_turnon       32    7.9          0.3 min
-trim              5     5.8          1.3 min
-delay             5     4.6          1.0 min
-clock_1ghz        1     2.6          2.6 min
-flow              1     2.4          2.4 min
-stability         4     0.3          0.1 min
+calib             32    88.6         3.3 min
+offset            80    40.8         0.6 min
+system            4     23.4         6.9 min
+powerup           4     10.0         2.6 min
+model             4     9.6          2.5 min
+copy_turnon       32    6.5          0.2 min
+trim              5     6.4          1.4 min
+delay             5     4.8          1.1 min
+clock_1ghz        1     2.9          2.9 min
+flow              1     1.8          1.8 min
+stability         4     0.4          0.1 min
 noise, logic,     4     0.2          0.1 min
 reset
 ================  ====  ===========  ============
 
-The whole ``.ci/run`` took 158.6 CPU-min of user and system time
-(``/usr/bin/time``), under the 180 CPU-min that a 2-core machine allows in
-CI's time, and 27.1 min of wall time, of which ``make test`` took 1624 s.
-Two to four other simulations shared the machine during the run, so the
-system testbench's 5.1 to 5.7 min a corner are upper bounds. On a machine
-loaded by other work its corners took 5.8 to 6.7 min before its time step
-and holds were changed and 4.0 to 4.5 min after (bolt-sense: failures,
-section 22). A second ``.ci/run`` on a clean clone of commit 13d14b3, with
-nothing else running on the machine, gave the same values, value for value,
-in 148.5 CPU-min and 23.3 min of wall time (``make test`` 1398 s), and there
-the system testbench's corners took 4.2 to 4.8 min (tt 4.6, ss_hot 4.2,
-ss_cold 4.4, ff_cold 4.8) and the calibration testbench 62.2 CPU-min. The calibration testbench runs over the 60 CPU-min split that an
-earlier review set for it (bolt-sense: failures, section 14).
+The whole ``.ci/run`` took 214.3 CPU-min of user and system time
+(``/usr/bin/time``) and 32.6 min of wall time, of which ``make test`` took
+1956 s. This is over the 180 CPU-min that a 2-core machine allows in CI's
+time, so the run misses the budget that keeps a 2-core machine within it. The
+last revision's whole run, with the 60 um2 DAC unit and no ``powerup``
+testbench, took 158.6 CPU-min with other work sharing the machine and 148.5
+CPU-min with nothing else running (calib 62.2 CPU-min there). In this run the
+``powerup`` testbench adds 10.0 CPU-min, and the calibration and offset
+testbenches took 19 and 28 % more than in the last revision's shared run. A
+run of both at tt without mismatch, started at the same time for the two
+designs (``signoff sim``, outside CI), took 194.6 s of CPU on this design
+against 180.6 s with the 60 um2 unit, so about 8 % comes from the design and
+the rest from the machine. The system testbench's corners took 5.3 to 6.9
+min (tt 6.9, ss_hot 5.5, ss_cold 5.3, ff_cold 5.8). The calibration testbench
+runs over the 60 CPU-min split that an earlier review set for it (bolt-sense:
+failures, section 14).

@@ -18,8 +18,9 @@ come from runs on the first release's extracted core on 40 seeds that its
 configuration does not use, at the seed paper's clock, and from a reading of
 the drawn core, and DR40 to DR44 from a reading of the revision's plan; DR39
 to DR42 and DR44 concern the whole macro and its modes, which this revision
-does not build yet. The table lists each finding with the case that shows
-it, its severity, the fix, and the test or run that covers it.
+does not build yet. DR45 comes from a run of the whole circuit from a cold
+supply. The table lists each finding with the case that shows it, its
+severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1

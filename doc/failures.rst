@@ -407,22 +407,27 @@ ten extra copies (40 for 30), which takes the range to 440.9 nA at ss_hot
 ===============================================
 
 With the supply ramped from 0 V in 1 us and RST_N released 20 us after it,
-the search ended at code 63 at every corner, against 32 from a settled supply,
-and the trip point at that code lay 612 to 661 nA off. PB, the gate of the 30
-unit copies in ``bs_bias`` and the DAC's 64 units, then 5640 um2 of
-``pfet_01v8`` gate, is pulled down after a ramp only by the string's 0.3 uA,
-and reached 1 % of its current 55 to 60 us after the ramp, so the DAC carried
-nothing during the search. Every other testbench started from an operating
-point at full supply. Two start-up helpers were tried first, on a deck of
-``bs_bias`` and ``bs_trim`` alone at the four corners, outside the project. A
-replica of eleven units against a copy of the string, its deficit mirrored
-onto PB, ran away at tt: the replicas' gate-to-drain charge pulled their drain
-node down as PB fell, and PB overshot to 50 to 150 times its current. The
-same replica driving an inverter and a switched 10 uA sink stopped late for
-the same reason and left the unit 2.6 to 5.6 % high at the release. Any
-replica at the units' own current density is as slow as PB itself. The unit
-is now w=1 l=7 (7 um2, 3.8 % sigma a unit by the kit's matching constant,
-against 1.3 %), with the same string and the same Iu, and on that deck PB
-settles to 1 % within 6.6 to 7.5 us of a 1 us ramp (``blocks/bs_bias.spice``,
+the search ended at code 63 at tt, ss_cold and ff_cold (testbench
+``powerup``; ss_hot was not run), against 32 from a settled supply, and the
+trip point at that code lay 601 to 617 nA off. PB, the gate of the 30 unit
+copies in ``bs_bias`` and the DAC's 64 units, then 5640 um2 of ``pfet_01v8``
+gate, is pulled down after a ramp only by the string's 0.3 uA. At the release
+the DAC unit carried 2e-5 of its current at tt, and on a deck of ``bs_bias``
+and ``bs_trim`` alone it reached 1 % of it about 57 us after the ramp, so the
+DAC carried nothing during the search. A 100 us ramp gave the right code at
+tt with the unit still 17 % low. Every other testbench started from an
+operating point at full supply.
+
+Two start-up helpers were tried first, on that deck at the four corners,
+outside the project. A replica of eleven units against a copy of the string,
+its deficit mirrored onto PB, ran away at tt, ss_hot and ss_cold: the
+replicas' gate-to-drain charge pulled their drain node down as PB fell, and
+PB overshot to 50 to 150 times its current. The same replica driving an
+inverter and a switched 10 uA sink stopped late for the same reason and left
+the unit 2.6 to 5.6 % high at the release. Any replica at the units' own
+current density is as slow as PB itself. The unit is now w=1 l=7 (7 um2,
+3.8 % sigma a unit by the kit's matching constant, against 1.3 %), with the
+same string and the same Iu, and on that deck PB settles to 1 % within 6.6 to
+7.5 us of a 1 us ramp (``blocks/bs_bias.spice``,
 ``blocks/gen_bs_trim_dac.py``). The testbench ``powerup`` holds the case as
-the rows powerup_code_step and powerup_residual.
+the rows powerup_code_step, powerup_residual and powerup_bias.

@@ -6,7 +6,9 @@ flash slices of a wearable ultrasound receiver, on SKY130 at 1.62 to 1.98 V and
 about 6 uA) on the rising edge of CLK and holds the decision on OUTP and OUTN
 for the whole cycle. Its offset is trimmed at power-up by a successive
 approximation over a 6-bit current DAC, with both inputs fed from one copy
-mirror while the search runs.
+mirror while the search runs. RST_N must stay low for 20 us after the
+supply is up, as after a reset from operation, while the bias rails and the
+copy mirror settle.
 
 Each input current is sunk by a modified Wilson stage: an NMOS (lvt) Wilson
 mirror whose output branch is fed by a level-shifted PMOS diode load in
@@ -15,7 +17,7 @@ carries only the remaining 2.2 uA, so its transconductance falls and the
 transimpedance rises, by the current ratio of about 2.7 to first order, over a
 plain diode load. A clamp keeps about 0.5 uA in the load when the input falls
 below the bleed, so the stage does not slew back from VDD after IIN = 0. The
-decisions are correct again within 11 cycles of an overload at every corner
+decisions are correct again within 10 cycles of an overload at every corner
 (datasheet, section 5.1). A low-gain preamplifier, whose triode loads are
 biased from a diode copy so that its gain stays near 5 at every corner,
 keeps the latch's kickback off the Wilson outputs.
@@ -60,15 +62,15 @@ binding row is met, the stretch row noise_20 is not reached, and
 | delay: 0.1 uA overdrive, 250 MHz | 1.8 ns | 1.009 ns | ss_cold | met | extracted |
 | core_delay (core sign-off): the same row on the drawn core | 1.8 ns | 1.008 ns | ss_cold | met | extracted |
 | delay_500 (stretch): 500 MHz | 0.9 ns | 0.648 ns | tt | met | extracted |
-| residual_offset: after calibration, 8 samples a corner | 25 nA | 13.5 nA | tt, sample 2 | met | extracted |
-| pretrim_offset (reported) | none | -190.1 to 141.6 nA | all four | reported | extracted |
-| pretrim_in_range: headroom on the offset's side | 0 nA | 415.4 nA | ss_cold, sample 4 | met | extracted |
+| residual_offset: after calibration, 8 samples a corner | 25 nA | 13.5 nA | ss_cold, sample 3 | met | extracted |
+| pretrim_offset (reported) | none | -189.6 to 145.2 nA | all four | reported | extracted |
+| pretrim_in_range: headroom on the offset's side | 0 nA | 417.4 nA | ss_cold, sample 4 | met | extracted |
 | cal_cycles: reset release to DONE | 100 | 97 | all four | met | extracted |
-| trim_range: smaller direction | 500 nA | 587.6 nA | ss_hot | met | extracted |
-| noise: 1 kHz to 1 GHz, estimate from .noise | 80 nA | 23.3 nA (schematic 31.8 nA) | tt | met | extracted |
-| noise_40 (stretch) | 40 nA | 23.3 nA (schematic 31.8 nA) | tt | met | extracted |
-| wilson_stability: worse PARK state | 60 deg | 64.5 deg | ff_cold | met | extracted |
-| model_delay: model's delay at 0.1 uA against the transistors | 20 % | 3.34 % | ss_cold | met | model against extracted |
+| trim_range: smaller direction | 500 nA | 586.6 nA | ss_hot | met | extracted |
+| noise: 1 kHz to 1 GHz, estimate from .noise | 80 nA | 23.6 nA (schematic 32.3 nA) | tt | met | extracted |
+| noise_40 (stretch) | 40 nA | 23.6 nA (schematic 32.3 nA) | tt | met | extracted |
+| wilson_stability: worse PARK state | 60 deg | 63.0 deg | ff_cold | met | extracted |
+| model_delay: model's delay at 0.1 uA against the transistors | 20 % | 3.32 % | ss_cold | met | model against extracted |
 | logic_bench: failed checks of the cocotb bench of bs_cal around the model | 0 | 0 of 510 | none | met | RTL on Icarus |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 of 1900 instants | none | met | RTL on Icarus |
 | flow_violations: routing, DRC and antenna after the stock flow | 0 | 0 | flow's own | met | routed |
@@ -76,18 +78,21 @@ binding row is met, the stretch row noise_20 is not reached, and
 | flow_slack_fast: worst setup and hold slack, 5 % derate | 0 ns | 0.093 ns (hold) | ff, -40 C, 1.95 V | met | routed |
 | copy_turn_on (project row): copy settling after PARK rises, 8 samples a corner | 20 us | 10.86 us | ss_hot, sample 3 | met | extracted |
 | trim_range_ff_hot_low (project row): ff, 85 C, 1.62 V | 500 nA | 589.5 nA | ff_cold at 85 C, 1.62 V | met | extracted |
-| settle_cycles (project row): after a step of 3 uA or less | 13 | 10 | ss_hot | met | extracted |
-| recovery_cycles (project row): after an overload | 16 | 11 | ss_hot | met | extracted |
-| offset_sigma_tt (project row): spread before trim, 40 samples | 150 nA | 129.9 nA | tt | met | extracted |
-| offset_sigma_ff_cold (project row): the same at ff_cold | 154 nA | 146.7 nA | ff_cold | met | extracted |
-| model_span (project row): model's delay at 0.05, 0.1 and 0.2 uA | 10 % | 3.34 % | ss_cold | met | model against extracted |
-| noise_20 (project row, stretch) | 20 nA | 23.3 nA | tt | not reached | extracted |
+| powerup_code_step (project row): code after a power-up against the code nearest the offset | 1 | 0 | all four | met | extracted |
+| powerup_residual (project row): residual at that code | 25 nA | 8.5 nA | ss_cold | met | extracted |
+| powerup_bias (project row): bias currents at the release after a power-up | 1 % | 0.059 % | ff_cold | met | extracted |
+| settle_cycles (project row): after a step of 3 uA or less | 13 | 9 | ss_hot | met | extracted |
+| recovery_cycles (project row): after an overload | 16 | 10 | ss_hot | met | extracted |
+| offset_sigma_tt (project row): spread before trim, 40 samples | 150 nA | 130.2 nA | tt | met | extracted |
+| offset_sigma_ff_cold (project row): the same at ff_cold | 154 nA | 147.3 nA | ff_cold | met | extracted |
+| model_span (project row): model's delay at 0.05, 0.1 and 0.2 uA | 10 % | 3.32 % | ss_cold | met | model against extracted |
+| noise_20 (project row, stretch) | 20 nA | 23.6 nA | tt | not reached | extracted |
 | clock_1ghz (project row): wrong decisions at a continuous 1 GHz clock | 0 | 0 of 48 | tt | met | extracted |
 | clock_1ghz_judged (project row) | 48 | 48 | tt | met | extracted |
 | delay_1ghz (project row, stretch): delay at 1 GHz | 0.87 ns | 0.658 ns | tt | met | extracted |
 
 The offset-spread rows hold the sigma of 40 fixed samples to a quarter of
-the smaller trim range at that corner (603.3 nA at tt, 618.5 nA at ff_cold).
+the smaller trim range at that corner (602.3 nA at tt, 617.5 nA at ff_cold).
 The revision's goal of a 4.5th is met at tt and missed at ff_cold (a 4.2nd),
 where the Wilson mirror alone gives about 146 nA on the schematic (datasheet,
 section 5.3). The planted faults are caught: `trim_msb_complement` (a copied
@@ -95,7 +100,7 @@ inverter line in `bs_trim`) and `bias_pb_extra_copies` (ten extra PB copies in
 `bs_bias`, which weaken the model's DAC unit by 30/40) by trim_range,
 `logic_majority_four` (a majority of four in `bs_cal`) by logic_bench, and
 `core_nb_via` (a missing via in the core's layout) by LVS. The model's
-records put no part outside the trim range but 6.7 to 8.1 % of parts beyond
+records put no part outside the trim range but 6.8 to 8.2 % of parts beyond
 a 25 nA residual with noisy, correlated votes, against a target of 1 %
 (datasheet, section 5.3).
 

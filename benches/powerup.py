@@ -18,7 +18,8 @@ DIFFERENCE = -0.1e-6
 # Nearly two DAC steps either way, as in the calibration bench
 RESIDUAL_BRACKET = 32e-9
 
-# bs_cal's reset synchroniser needs two edges before the release
+# Clock running shortly before the release, as from a system clock that
+# starts with the supply; bs_cal leaves reset on the edges after it
 CYCLES_BEFORE_RELEASE = 10
 
 # The run stops as DONE rises, 97 cycles after the release at every corner,
@@ -28,8 +29,10 @@ RUN_CYCLES = 128
 # The step limit matters only while the clock is stopped, where 20 us take
 # some 1300 steps in place of a million at 20 ps. In the clocked part the
 # edges' breakpoints and the truncation error hold the steps to 0.1 to 400
-# ps. At tt a run held to 20 ps gave the same code and DONE within 0.1 ps,
-# and a settled calibration under the same limit the same votes.
+# ps. Checked at tt on the design with 60 um2 DAC units only: a power-up run
+# held to 20 ps gave the same code (63) and DONE within 0.1 ps, and a
+# calibration from a settled supply under this limit the same votes as at
+# 20 ps. The residual is always taken from the held trip bench at 20 ps.
 STEP_LIMIT = 20e-9
 
 BIAS = {
@@ -180,8 +183,8 @@ def main():
     powerup_cycles = int(np.sum((edges > release) & (edges <= done)))
     at_release = {name: float(np.interp(release, wave["time"], wave[name])) for name in BIAS}
 
-    # Settled bias, and trip points at the power-up code and its neighbour
-    # towards the offset
+    # Settled bias, and trip points at the power-up code and at its
+    # neighbour whose trip point lies nearer zero
     bench = TripBench(env, "trip.log")
     try:
         operating = settled_bias(bench)

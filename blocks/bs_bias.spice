@@ -35,8 +35,9 @@ XMPL2   PBL   PBL  VDD   VDD  sky130_fd_pr__pfet_01v8  w=3.75 l=6 ad=1.088 as=1.
 
 * PB: a string of seventeen into 30 unit copies, about IB / 625
 * After a supply ramp only the string pulls PB down, across the gates of these
-* copies and the DAC's 64 units, so the unit is small (w=1 l=7): PB settles in
-* 7 to 8 us, where units of 60 um2 took 57 us.
+* copies and the DAC's 64 units, so the unit is small (w=1 l=7, 7 um2): the
+* powerup testbench finds it within 0.06 % of its current 20 us after a 1 us
+* ramp, where units of 60 um2 still carried 2e-5 of it.
 XMU1    PB    NB   u1    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
 XMU2    u1    NB   u2    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio
 XMU3    u2    NB   u3    VSS  sky130_fd_pr__nfet_01v8  w=2 l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NB unit, sets the PB ratio

@@ -52,7 +52,7 @@ def netlist():
         count = 2 ** k
         node = f"D{k}"
         lines += ["", f"* Bit {k}, {count} unit{'s' if count > 1 else ''}"]
-        lines += [unit(f"XU{k}_{i}", node, "7 um2: PB settles in the reset hold") for i in range(count)]
+        lines += [unit(f"XU{k}_{i}", node, "7 um2: PB settles in the reset hold, 3.8 % sigma") for i in range(count)]
         lines.append(switch(f"XSA{k}", node, f"T{k}B", "AIN", "5 mV drop at 32 units"))
         lines.append(switch(f"XSR{k}", node, f"T{k}", "AREF", "5 mV drop at 32 units"))
         lines.append(wire_load(node))

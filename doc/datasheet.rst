@@ -548,9 +548,10 @@ ff_cold     3       3.1             2.9             0.2
 The difference grows with the offset. The offset testbench adds the nominal
 Iu of 9.6 nA to its trip point at code 32, where the calibration testbench
 extrapolates from trip points at the code of DONE and at code 0 or 63 with
-each sample's own Iu (9.2 to 9.6 nA on these samples), so the bit weights'
-mismatch enters the two differently. With the 60 um2 unit that preceded this
-design the differences were 5.9 nA at most.
+each sample's own Iu (9.2 to 9.6 nA on these samples). With the 60 um2 unit
+that preceded this design the differences were 5.9 nA at most. No run has
+isolated the cause of the larger ones; the two estimates use different DAC
+codes, and the bit weights' mismatch is three times that of the 60 um2 unit.
 
 The fixed samples cannot show a yield, so ``make records`` draws 20000 parts
 a corner from the model (section 6), with the offset before trim normal about

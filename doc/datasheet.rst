@@ -997,8 +997,11 @@ and ``signoff/core.toml`` with ``-j 8``), on the circuits, layout,
 testbenches and model of this design. Both configurations ended in SIGNOFF PASS with
 ``signoff/pending`` empty: every binding row was met, the stretch row
 noise_20 was printed as not reached, and the four planted faults were caught.
-The commit that carries this datasheet differs from 18753b7 in documents and
-plots alone. The figures from ``signoff sim`` and ``make`` runs outside CI
+A second whole run on a clean clone of commit f6936eb, which differs from
+18753b7 in comments of netlists, testbenches and configuration and in
+documents, gave the same values, value for value, in 229.3 CPU-min and 33.9
+min of wall time (``make test`` 2036 s). The commit that carries this
+datasheet differs from f6936eb in this section alone. The figures from ``signoff sim`` and ``make`` runs outside CI
 are marked so where they are given; the crossings of section 5.6 and the
 contribution table of section 5.3 were not run again with the 7 um2 DAC unit.
 
